@@ -1,0 +1,169 @@
+"""Oscillator measurements on sampled waveforms (numpy, scipy).
+
+Every function raises MeasureError when its input cannot give an honest figure: too few samples or
+cycles, non-finite values, a time axis that does not increase.  Nothing here returns a default.
+"""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform cannot give the figure asked for."""
+
+
+def _check(t, x, least=4):
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or x.shape != t.shape:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if t.size < least:
+        raise MeasureError(f"only {t.size} samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, x
+
+
+def crossings(t, x, level=0.0, edge="rise"):
+    """Times at which x crosses level, linearly interpolated between samples.
+
+    edge is "rise" (from below to at-or-above) or "fall" (from above to at-or-below)."""
+    t, x = _check(t, x)
+    d = x - level
+    if edge == "rise":
+        i = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    elif edge == "fall":
+        i = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    else:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    frac = d[i] / (d[i] - d[i + 1])
+    return t[i] + frac * (t[i + 1] - t[i])
+
+
+def periods(t, x, level=0.0, edge="rise", t_from=None, t_to=None):
+    """Periods between successive crossings that lie within [t_from, t_to]."""
+    tc = crossings(t, x, level, edge)
+    if t_from is not None:
+        tc = tc[tc >= t_from]
+    if t_to is not None:
+        tc = tc[tc <= t_to]
+    if tc.size < 3:
+        raise MeasureError(f"only {tc.size} crossings in the window")
+    return np.diff(tc)
+
+
+def frequency(t, x, level=0.0, edge="rise", t_from=None, t_to=None):
+    """Mean frequency over whole cycles: (crossings - 1) / (last - first)."""
+    p = periods(t, x, level, edge, t_from, t_to)
+    return p.size / p.sum()
+
+
+def error_ppm(f, f_ref):
+    """Frequency error in ppm: (f / f_ref - 1) * 1e6."""
+    if not (np.isfinite(f) and np.isfinite(f_ref)) or f_ref <= 0 or f <= 0:
+        raise MeasureError("frequencies must be positive and finite")
+    return (f / f_ref - 1.0) * 1e6
+
+
+def cycle_peaks(t, x):
+    """Envelope: the largest |x| in each whole cycle between rising zero crossings, refined by a
+    parabola through the sample at the peak and its neighbours.  Returns (cycle mid times, peaks)."""
+    t, x = _check(t, x)
+    tc = crossings(t, x, 0.0, "rise")
+    if tc.size < 3:
+        raise MeasureError(f"only {tc.size} rising crossings: too few whole cycles")
+    idx = np.searchsorted(t, tc)
+    mids, peaks = [], []
+    for a, b in zip(idx[:-1], idx[1:]):
+        seg = np.abs(x[a:b])
+        if seg.size < 5:
+            raise MeasureError("fewer than 5 samples in a cycle")
+        k = int(np.argmax(seg))
+        y0 = seg[k]
+        if 0 < k < seg.size - 1:
+            ym, yp = seg[k - 1], seg[k + 1]
+            den = ym - 2 * y0 + yp
+            if den < 0:
+                y0 = y0 - 0.25 * (ym - yp) ** 2 / den
+        peaks.append(y0)
+        mids.append(0.5 * (t[a] + t[b - 1]))
+    return np.array(mids), np.array(peaks)
+
+
+def envelope_slope(t, x, t_from=None):
+    """Least-squares slope of the cycle peaks against the cycle number (units of x per cycle), the
+    mean peak, and the number of cycles fitted; cycles whose mid time is before t_from are dropped."""
+    mids, pk = cycle_peaks(t, x)
+    if t_from is not None:
+        pk = pk[mids >= t_from]
+    if pk.size < 5:
+        raise MeasureError(f"only {pk.size} cycles to fit")
+    n = np.arange(pk.size)
+    slope = np.polyfit(n, pk, 1)[0]
+    return slope, pk.mean(), pk.size
+
+
+def steady_swing(a1, s1, a2, s2):
+    """Steady swing from two releases.  With the limiter saturated the envelope obeys
+    dA/dn = (pi/Q) (x_ss - A), so the slope s is linear in the amplitude A and x_ss is where the line
+    through (a1, s1) and (a2, s2) crosses zero.  Needs s1 != s2."""
+    vals = np.array([a1, s1, a2, s2], dtype=float)
+    if not np.all(np.isfinite(vals)):
+        raise MeasureError("non-finite slope or amplitude")
+    if a1 == a2:
+        raise MeasureError("the two releases have one amplitude")
+    if s1 == s2:
+        raise MeasureError("the two slopes are equal: no crossing")
+    return a1 + s1 * (a2 - a1) / (s1 - s2)
+
+
+def cycles_to_reach(t, x, target):
+    """Number of whole cycles from the start until the cycle peak first reaches target."""
+    mids, pk = cycle_peaks(t, x)
+    hit = np.nonzero(pk >= target)[0]
+    if hit.size == 0:
+        raise MeasureError(f"peak {pk.max():.4g} never reaches {target:.4g} in {pk.size} cycles")
+    return int(hit[0]) + 1
+
+
+def period_deviation_pp(t, x, level, t_from=None, t_to=None, edge="rise"):
+    """Peak-to-peak deviation of the period over the window: max(period) - min(period)."""
+    p = periods(t, x, level, edge, t_from, t_to)
+    return p.max() - p.min()
+
+
+def edge_times(t, x, lo, hi):
+    """Mean 10-90 % rise and fall times of a square wave between levels lo and hi."""
+    t, x = _check(t, x)
+    if not hi > lo:
+        raise MeasureError("hi must be above lo")
+    l10, l90 = lo + 0.1 * (hi - lo), lo + 0.9 * (hi - lo)
+    r10, r90 = crossings(t, x, l10, "rise"), crossings(t, x, l90, "rise")
+    f90, f10 = crossings(t, x, l90, "fall"), crossings(t, x, l10, "fall")
+    rises = [b - a for a in r10 for b in r90[r90 > a][:1]]
+    falls = [b - a for a in f90 for b in f10[f10 > a][:1]]
+    if len(rises) < 1 or len(falls) < 1:
+        raise MeasureError("no whole edge")
+    return float(np.mean(rises)), float(np.mean(falls))
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames: a header line of
+    vector names, then rows of numbers.  Returns a dict of the requested columns (and 'time')."""
+    try:
+        with open(path) as f:
+            head = f.readline().split()
+            data = np.loadtxt(f, ndmin=2)
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    except ValueError as e:
+        raise MeasureError(f"garbled table {path}: {e}") from e
+    if data.size == 0 or data.shape[1] != len(head):
+        raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(head)} names")
+    cols = {h.lower(): data[:, i] for i, h in enumerate(head)}
+    out = {}
+    for n in ["time"] + list(names):
+        if n.lower() not in cols:
+            raise MeasureError(f"{path} has no column {n}")
+        out[n] = cols[n.lower()]
+    return out

@@ -1,0 +1,51 @@
+* vt_bias: Viotick's bias block.
+*
+* A beta multiplier (constant-gm reference) sets a current near 1 uA whose gm follows 1/R of a
+* res_high_po resistor, so the OTAs' GBW holds over temperature.  A start-up branch pulls the PMOS gate
+* line low while the NMOS line is off, and lets go once the core conducts.  Four NMOS mirror outputs sink
+* 1 uA each from the blocks' IB pins (each a PMOS diode to VDD inside its block), so every PMOS bias line
+* is made, and decoupled, against VDD in the block it feeds, and every NMOS line against VSS.
+*
+* VCM: a res_high_po divider taps 0.47 VDD (0.76 V at 1.62 V, 0.85 V at 1.8 V), then two RC poles to VSS
+* (16 kHz and 8 kHz) make it quiet at the 1 MHz ripple: VSS-referenced above a few tens of kHz.
+* Its source impedance at f0 is about 250 kOhm (the last 20 pF), so blocks take no DC current from it.
+*
+* Ports: VDD VSS IBCA IBDIF IBLIM IBBUF VCM
+.subckt vt_bias VDD VSS IBCA IBDIF IBLIM IBBUF VCM
+* ---- beta-multiplier core: M1 diode, M2 = 4 x M1 with RB in its source; PMOS 1:1 mirror on top
+* M1: W/L 4/2, moderate inversion at 1 uA; long L for matching and output resistance
+XM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* M2: K = 4 (four units of M1, separate instances for their own mismatch draws)
+XM2A PB NB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2B PB NB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2C PB NB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2D PB NB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RB: sets the current, I ~ n Ut ln4 / RB in weak inversion; w = 1 um for matching
+XRB NS VSS VSS sky130_fd_pr__res_high_po w=1 l=150
+* PMOS mirror: M4 diode carries M2's current, M3 feeds M1; L = 4 um for output resistance
+XM3 NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* line decoupling: PB to VDD (PMOS gate cap, 2 x 10 x 10 um, ~1.6 pF), NB to VSS (NMOS, ~1.6 pF)
+XCP1 VDD PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN1 VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ---- start-up: MS1 (weak, long PMOS) pulls ST up while the core is off; MS3 then pulls PB down;
+* once NB rises MS2 holds ST low and MS3 is off.  MS1 is two 1 x 20 um PMOS in series (W/L 1/40,
+* ~10 nA in operation; the 0.42 um-wide long bin fails the model's checks at ss) against a 4/1 MS2
+XMS1A ST1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1B ST VSS ST1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 ST NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 PB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- outputs: 1:1 copies of M1, each sinking ~1 uA from a block's IB pin
+XMO1 IBCA NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2 IBDIF NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO3 IBLIM NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO4 IBBUF NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- VCM: divider 0.47 VDD, 2 MOhm in all (0.9 uA at 1.8 V); Thevenin 0.5 MOhm
+XRV1 VDD VD1 VSS sky130_fd_pr__res_high_po w=0.35 l=1141
+XRV2 VD1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1012
+* first pole: 0.5 MOhm with ~20 pF NMOS gate capacitance (6 x 20 x 20 um; 20 um is the longest binned L): ~16 kHz
+XCV1 VSS VD1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* second pole: 1 MOhm with ~20 pF: ~8 kHz; this capacitor also sets VCM's impedance at f0 (~250 kOhm)
+XRV3 VD1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=1077
+XCV2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends vt_bias

@@ -1,0 +1,68 @@
+* vt_diff: inverting RC differentiator of the Viotick chain, with its R1 C1 lag cancelled at f0.
+*
+* DO - VCM = -j G (CAO - VCM) at f0 = 32.768 kHz, G = w0 R2 C1 (1 - a) = 0.84 at tt.
+* CAO -> R1 -> C1 -> INN (OTA - input); R2 (8 res_high_po segments, DR11) from DO to INN.
+* R1 C1 puts the network's pole near 40 f0, where the OTA's loop is stable (DR2); its lag at f0,
+* theta = w0 R1 C1 = 1.4 deg, is cancelled by feeding the OTA's + input (INP) with
+* VCM + a (CAO - VCM), a = 1/48 = G theta, from a res_high_po divider (47 units from CAO, 1 unit
+* to VCM). Then DO - VCM = (a - 1) j G (CAO - VCM): -90 deg at f0, with no trim; about half of
+* the cancelled lag comes back at the R, C corners (a is a ratio, theta follows R C).
+* OTA: two-stage Miller, PMOS lvt input pair, NMOS mirror load, NMOS common-source second stage
+* with a PMOS current-source load; every current is mirrored from the IB diode (1 uA in):
+* 1 uA diode + 2 uA tail + 3 uA second stage = 6 uA at tt.
+* Split into vt_diff_ota and vt_diff_net so that benches/stab_diff.spice can break the loop
+* between them with a probe; vt_diff is exactly these two instances.
+
+.subckt vt_diff VDD VSS CAO VCM DO IB
+XA VDD VSS INP INN DO IB vt_diff_ota
+XN CAO VCM INP INN DO VSS vt_diff_net
+.ends vt_diff
+
+* ---------------------------------------------------------------------------------------------
+.subckt vt_diff_ota VDD VSS INP INN OUT IB
+* bias: IB is the diode; vt_bias sinks 1 uA (0.7 to 1.5 uA over corners) out of it
+XMB   IB   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* L = 2 for mirror accuracy and output resistance; lvt keeps the IB pin at 0.6 V or more at ss_cold
+XCB   IB   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* about 0.2 pF from the bias line to VDD: keeps VDD ripple from modulating the mirrors
+XMT   TAIL IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* tail 2 uA (2x the diode); weak inversion keeps its vds_sat near 0.1 V at ss_cold, 1.62 V
+XM1A  D1A  INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XM1B  D1B  INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* input pair, 1 uA each (INN on the mirror's diode side: inverting), W/L = 32: weak inversion, gm about 27 uS; lvt leaves VCM <= 0.85 V of headroom.
+* Bodies at VDD (own well tied to VDD): VSS-referenced signals stay off the well.
+XM3A  D1A  D1A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XM3B  D1B  D1A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* mirror load, 1 uA; short L keeps the node D1B light so the second pole sits near 10 MHz
+XM5   OUT  D1B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+* second stage: 3x the load's W/L for 3 uA at the load's current density (no systematic offset)
+XM6   OUT  IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+* second-stage source, 3 uA (3x the diode); DO reaches VDD - 0.2 V
+XCC   D1B  OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Miller capacitor 0.1 pF: GBW = gm1/(2 pi Cc) about 40 MHz (>= 30 MHz target)
+.ends vt_diff_ota
+
+* ---------------------------------------------------------------------------------------------
+.subckt vt_diff_net CAO VCM INP INN DO VSS
+* all resistors res_high_po w = 0.35 um: about 1 kOhm per um of length, body on VSS
+XR1   CAO  NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=39
+* R1 = 39.8 kOhm: R1 C1 pole near 40 f0 (1.3 MHz), lag at f0 theta = 1.4 deg, cancelled below
+XC1   NR1  INN sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* C1 = 3.0 pF; G = w0 R2 C1 (1 - a) = 0.84 at f0
+XR2A  DO   N2A VSS sky130_fd_pr__res_high_po w=0.35 l=175
+XR2B  N2A  N2B VSS sky130_fd_pr__res_high_po w=0.35 l=175
+XR2C  N2B  N2C VSS sky130_fd_pr__res_high_po w=0.35 l=175
+XR2D  N2C  N2D VSS sky130_fd_pr__res_high_po w=0.35 l=175
+XR2E  N2D  N2E VSS sky130_fd_pr__res_high_po w=0.35 l=175
+XR2F  N2E  N2F VSS sky130_fd_pr__res_high_po w=0.35 l=175
+XR2G  N2F  N2G VSS sky130_fd_pr__res_high_po w=0.35 l=175
+XR2H  N2G  INN VSS sky130_fd_pr__res_high_po w=0.35 l=175
+* R2 = 1.40 MOhm as 8 segments of 175 kOhm (DR11: the kit lumps each segment's substrate
+* capacitance at its ends; 8 segments spread it along R2)
+* lag-cancelling divider: a = 1/48 of CAO - VCM onto INP; 4.8 MOhm total
+XRD1  CAO  ND1 VSS sky130_fd_pr__res_high_po w=0.35 l=2372
+XRD2  ND1  INP VSS sky130_fd_pr__res_high_po w=0.35 l=2372
+* top leg 4.72 MOhm, 47 times the bottom leg (heads of about 1 kOhm each counted in the lengths)
+XRD4  INP  VCM VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* bottom leg 100 kOhm
+.ends vt_diff_net
