@@ -5,7 +5,7 @@
 * the limiter's 0.5 pF coupling capacitor and 20 fF of wire. A second copy of the OTA drives a
 * network identical to vt_diff_net but with R2 drawn as one segment (DR11). Printed:
 * gain_f0 and phase_f0_deg of (DO - VCM)/(CAO - VCM) at 32768 Hz (nominal 0.84 and -90),
-* phase_nocancel_deg (the divider's top leg opened: + input on VCM), phase_1seg_deg,
+* phase_nocancel_deg (a copy without the fraction CA: + input on VCM), phase_1seg_deg,
 * dphase_seg_deg (8 segments minus 1), peak_gain_db of the response (1 kHz to 100 MHz) and its
 * frequency, and ivcm_na: the AC current that vt_diff draws from VCM at f0 for 0.51 V of CAO swing.
 
@@ -23,15 +23,27 @@ LS cs cao 8m
 XDUT vdd 0 cao vcmd do ib vt_diff
 CLD do 0 0.52p
 
-* one-segment R2 copy (same OTA, R2 as a single res_high_po of the same total)
+* copy 1: R2 as one res_high_po of the same total (DR11), the rest as vt_diff_net
 XA1 vdd 0 inp1 inn1 do1 ib1 vt_diff_ota
 XR11 cao nr11 0 sky130_fd_pr__res_high_po w=0.35 l=39
 XC11 nr11 inn1 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-XR21 do1 inn1 0 sky130_fd_pr__res_high_po w=0.35 l=1407
-XRD11 cao nd11 0 sky130_fd_pr__res_high_po w=0.35 l=2372
-XRD21 nd11 inp1 0 sky130_fd_pr__res_high_po w=0.35 l=2372
-XRD41 inp1 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=100
+XR21 do1 inn1 0 sky130_fd_pr__res_high_po w=0.35 l=1400
+XCA1 cao inp1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCB1 inp1 vcm sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XMPA1 inp1 inp1 npa1 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB1 vcm vcm npa1 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CLD1 do1 0 0.52p
+* copy 2: vt_diff without the lag cancellation (CA left out: + input held at VCM through CB)
+IIB2 ib2 0 1u
+XA2 vdd 0 inp2 inn2 do2 ib2 vt_diff_ota
+XR12 cao nr12 0 sky130_fd_pr__res_high_po w=0.35 l=39
+XC12 nr12 inn2 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XR2A2 do2 n2a2 0 sky130_fd_pr__res_high_po w=0.35 l=700
+XR2B2 n2a2 inn2 0 sky130_fd_pr__res_high_po w=0.35 l=700
+XCB2 inp2 vcm sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XMPA2 inp2 inp2 npa2 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB2 vcm vcm npa2 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CLD2 do2 0 0.52p
 
 .control
 set num_threads=1
@@ -55,13 +67,9 @@ let fpk = vecmax(hh*(hh ge vecmax(hh)-1e-9)*0+frequency*(hh ge vecmax(hh)))
 let fpk_hz = fpk
 echo "peak_gain_db = $&pk"
 echo "peak_freq_hz = $&fpk_hz"
-* no cancellation: open the divider's top leg (+ input held at VCM by the bottom leg)
-alter @r.xdut.xn.xrd1.rbody[resistance] = 1e15
 ac lin 1 32768 32768
-let hn = (v(do)-v(vcm))/(v(cao)-v(vcm))
+let hn = (v(do2)-v(vcm))/(v(cao)-v(vcm))
 let pn = 180/pi*cph(hn)
-let gn = mag(hn)
 echo "phase_nocancel_deg = $&pn"
-echo "gain_nocancel = $&gn"
 .endc
 .end

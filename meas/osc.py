@@ -117,13 +117,29 @@ def steady_swing(a1, s1, a2, s2):
     return a1 + s1 * (a2 - a1) / (s1 - s2)
 
 
-def cycles_to_reach(t, x, target):
-    """Number of whole cycles from the start until the cycle peak first reaches target."""
+def cycles_to_reach(t, x, target, f_ref):
+    """Cycles of f_ref from t = 0 (the release) until x first rises through target."""
+    tc = crossings(t, x, target, "rise")
+    if tc.size == 0:
+        raise MeasureError(f"never reaches {target:.4g} (largest value {np.max(x):.4g})")
+    return tc[0] * f_ref
+
+
+def envelope_change(t, x, n_cycles, f_ref, t_from=None):
+    """Change of the envelope from the release (t = 0) to n_cycles of f_ref later, from a quadratic
+    fit of the cycle peaks against time in cycles; cycles whose mid time is before t_from are not
+    fitted."""
     mids, pk = cycle_peaks(t, x)
-    hit = np.nonzero(pk >= target)[0]
-    if hit.size == 0:
-        raise MeasureError(f"peak {pk.max():.4g} never reaches {target:.4g} in {pk.size} cycles")
-    return int(hit[0]) + 1
+    n = mids * f_ref
+    if t_from is not None:
+        keep = mids >= t_from
+        n, pk = n[keep], pk[keep]
+    if pk.size < 10:
+        raise MeasureError(f"only {pk.size} cycles to fit")
+    if n[-1] < 0.9 * n_cycles:
+        raise MeasureError(f"the run holds {n[-1]:.0f} cycles, not {n_cycles}")
+    c = np.polyfit(n, pk, 2)
+    return np.polyval(c, n_cycles) - np.polyval(c, 0.0)
 
 
 def period_deviation_pp(t, x, level, t_from=None, t_to=None, edge="rise"):
@@ -167,3 +183,30 @@ def read_table(path, names):
             raise MeasureError(f"{path} has no column {n}")
         out[n] = cols[n.lower()]
     return out
+
+
+def harmonic_residual_pp(t, x, edges, harmonics=7):
+    """Peak-to-peak of what is left of x in each cycle after a least-squares fit of a constant and
+    the first `harmonics` harmonics of that cycle's own period (edges: the cycle boundaries, e.g.
+    rising crossings).  The fit keeps the oscillation and its shape; the residual is what moves
+    faster, such as a supply ripple at thirty times the oscillation's frequency.  Returns one p-p
+    value a cycle."""
+    t, x = _check(t, x)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("fewer than two cycle edges")
+    out = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        m = (t >= a) & (t <= b)
+        tt, xx = t[m], x[m]
+        if tt.size < 4 * harmonics + 2:
+            raise MeasureError(f"{tt.size} samples in a cycle: too few for {harmonics} harmonics")
+        w = 2 * np.pi / (b - a)
+        cols = [np.ones_like(tt)]
+        for k in range(1, harmonics + 1):
+            cols += [np.cos(k * w * (tt - a)), np.sin(k * w * (tt - a))]
+        A = np.stack(cols, axis=1)
+        coef, *_ = np.linalg.lstsq(A, xx, rcond=None)
+        r = xx - A @ coef
+        out.append(r.max() - r.min())
+    return np.array(out)

@@ -4,8 +4,8 @@
 * CAO -> R1 -> C1 -> INN (OTA - input); R2 (8 res_high_po segments, DR11) from DO to INN.
 * R1 C1 puts the network's pole near 40 f0, where the OTA's loop is stable (DR2); its lag at f0,
 * theta = w0 R1 C1 = 1.4 deg, is cancelled by feeding the OTA's + input (INP) with
-* VCM + a (CAO - VCM), a = 1/48 = G theta, from a res_high_po divider (47 units from CAO, 1 unit
-* to VCM). Then DO - VCM = (a - 1) j G (CAO - VCM): -90 deg at f0, with no trim; about half of
+* VCM + a (CAO - VCM), a = 1/48 = G theta, from a MIM capacitive divider held at VCM by a
+* pseudo-resistor. Then DO - VCM = (a - 1) j G (CAO - VCM): -90 deg at f0, with no trim; about half of
 * the cancelled lag comes back at the R, C corners (a is a ratio, theta follows R C).
 * OTA: two-stage Miller, PMOS lvt input pair, NMOS mirror load, NMOS common-source second stage
 * with a PMOS current-source load; every current is mirrored from the IB diode (1 uA in):
@@ -59,10 +59,17 @@ XR2G  N2F  N2G VSS sky130_fd_pr__res_high_po w=0.35 l=175
 XR2H  N2G  INN VSS sky130_fd_pr__res_high_po w=0.35 l=175
 * R2 = 1.40 MOhm as 8 segments of 175 kOhm (DR11: the kit lumps each segment's substrate
 * capacitance at its ends; 8 segments spread it along R2)
-* lag-cancelling divider: a = 1/48 of CAO - VCM onto INP; 4.8 MOhm total
-XRD1  CAO  ND1 VSS sky130_fd_pr__res_high_po w=0.35 l=2372
-XRD2  ND1  INP VSS sky130_fd_pr__res_high_po w=0.35 l=2372
-* top leg 4.72 MOhm, 47 times the bottom leg (heads of about 1 kOhm each counted in the lengths)
-XRD4  INP  VCM VSS sky130_fd_pr__res_high_po w=0.35 l=100
-* bottom leg 100 kOhm
+* lag-cancelling fraction a = CA/(CA + CB + C_in) of CAO - VCM onto INP, a capacitive divider:
+* a resistive divider would draw (CAO - VCM)/R from VCM, about 100 nA for 4.8 MOhm, and VCM's
+* 250 kOhm at f0 would turn that into a 90-degree error fed back through the charge amplifier.
+* This one draws 1.6 nA at 0.51 V of CAO swing; MIM ratios track over process and temperature.
+XCA   CAO  INP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* CA about 32 fF, the smallest unit that keeps the ratio's edge error near 1 %
+XCB   INP  VCM sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* CB about 1.35 pF: with the input pair's gate (~20 fF) a = 1/48 = G theta
+XMPA  INP  INP NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB  VCM  VCM NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pseudo-resistor holds INP's DC at VCM: two back-to-back diode PMOS, > 10 GOhm near zero bias,
+* so the fraction's corner (below 10 mHz) adds no phase; the well sits on VCM, so the junction
+* at INP has no bias across it and leaks nothing onto the node
 .ends vt_diff_net

@@ -1,0 +1,55 @@
+* loopgain: small-signal gain and phase around the opened chain at f0, Rm = 34.6 MOhm
+*
+* The loop is cut at ACT: the bench drives the resonator's actuation electrode (Rm fixed at
+* 34.6 MOhm, the 85 C value) with AC 1 V, and the chip's follower drives a replica of the
+* electrode's 0.3 pF instead.  Each block sits at its own operating point (the limiter at its
+* self-biased trip point), loaded by its next stage.  Gain at f0 = |v(ACT) / v(drive)|; the loop
+* closes in phase, so phase_err_deg is the phase of that ratio, wrapped to (-180, 180].
+* Also printed, for the budget of the architecture's section 4: each stage's gain and phase at f0
+* (ca_*: CAO - VCM against the drive; dif_*: DO - VCM against CAO - VCM; lim_*: LO against DO - VCM;
+* act_*: ACT against LO).
+.include $ROOT/benches/resonator.spice
+.include $ROOT/spice/viotick.spice
+
+VSUP vdd 0 {vdd}
+VROT rot 0 5
+VDRV drv 0 dc 0 ac 1
+XRES drv sense rot xm vt_resonator rmfix=34.6e6
+XDUT vdd 0 sense act tone test clk viotick
+CREP act rot 0.3p
+VTST tst 0 0
+RTST tst test 1k
+VTON ton 0 {0.47*vdd}
+RTON ton tone 1k
+CCLK clk 0 20f
+
+.control
+set num_threads=1
+ac lin 1 32768 32768
+let h = v(act)/v(drv)
+let g = db(h)
+let ph = 180/pi*cph(h)
+echo "gain_db = $&g"
+echo "phase_err_deg = $&ph"
+let hca = (v(xdut.cao)-v(xdut.vcm))/v(drv)
+let hdi = (v(xdut.do)-v(xdut.vcm))/(v(xdut.cao)-v(xdut.vcm))
+let hli = v(xdut.lo)/(v(xdut.do)-v(xdut.vcm))
+let hac = v(act)/v(xdut.lo)
+let ca_gain_db = db(hca)
+let ca_phase_deg = 180/pi*cph(hca)
+let dif_gain = mag(hdi)
+let dif_phase_deg = 180/pi*cph(hdi)
+let lim_gain = mag(hli)
+let lim_phase_deg = 180/pi*cph(hli)
+let act_gain = mag(hac)
+let act_phase_deg = 180/pi*cph(hac)
+echo "ca_gain_db = $&ca_gain_db"
+echo "ca_phase_deg = $&ca_phase_deg"
+echo "dif_gain = $&dif_gain"
+echo "dif_phase_deg = $&dif_phase_deg"
+echo "lim_gain = $&lim_gain"
+echo "lim_phase_deg = $&lim_phase_deg"
+echo "act_gain = $&act_gain"
+echo "act_phase_deg = $&act_phase_deg"
+.endc
+.end

@@ -1,0 +1,64 @@
+* ripple: period deviation under a 100 mV p-p, 1 MHz square with 5 ns edges on VDD through 1 Ohm
+*
+* Released at the corner's own steady swing, so that the 50 cycles see the settled clock:
+*   run 1 and 2: releases at 1.0 and 2.0 um, 20 cycles each, no ripple; the envelope slopes over
+*                cycles 3 to 18 give x_ss where their line crosses zero (as in the envelope bench);
+*   run 3:       release at that x_ss; 10 cycles without ripple (the floor), then 50 cycles with the
+*                square (it starts at 10 cycles, centred on VDD: VDD +- 50 mV).
+* The period is taken between rising CLK crossings of VDD/2 (the clock the counter sees), by
+* meas/post.py ripple: dper_pp_ns (p-p over the 50 rippled cycles), dper_floor_ns (p-p over cycles 2
+* to 10, no ripple), and the p-p residual about each cycle's fit of 7 harmonics (the ripple) at VCM,
+* CAO - VCM, DO - VCM and the limiter's internal node (DR4): rip_vcm_uv, rip_cao_uv, rip_do_uv,
+* rip_lim_mv, each in the rippled cycles, and the same in the clean cycles (…_floor).
+* Fixed step: trap, 20 ns maximum; the square's edges are breakpoints; reltol 1e-4 from the header.
+.include $ROOT/benches/resonator.spice
+.include $ROOT/spice/viotick.spice
+.param xrel = 1.0e-6
+.param rip = 0
+.param f0 = 32768
+
+VSUP vsup 0 {vdd}
+VRIP vsup vsr PULSE({-rip/2} {rip/2} {10/f0} 5n 5n 495n 1u)
+RSUP vsr vdd 1
+VROT rot 0 5
+XRES act sense rot xm vt_resonator x0={xrel}
+XDUT vdd 0 sense act tone test clk viotick
+VTST tst 0 0
+RTST tst test 1k
+VTON ton 0 {0.47*vdd}
+RTON ton tone 1k
+CCLK clk 0 20f
+
+.control
+set num_threads=1
+let c0 = 1/32768
+* ---- run 1: release at 1.0 um
+save v(xm)
+tran 20n 0.61m 0 20n
+meas tran p1a max v(xm) from=3.0e-5 to=1.22e-4
+meas tran p1b max v(xm) from=4.88e-4 to=5.80e-4
+* ---- run 2: release at 2.0 um
+alterparam xrel = 2.0e-6
+reset
+tran 20n 0.61m 0 20n
+meas tran p2a max v(xm) from=3.0e-5 to=1.22e-4
+meas tran p2b max v(xm) from=4.88e-4 to=5.80e-4
+* slopes per cycle over the 15 cycles between the windows, at the windows' mean amplitude
+let s1 = (p1b - p1a)/15
+let s2 = (p2b - p2a)/15
+let a1 = (p1a + p1b)/2
+let a2 = (p2a + p2b)/2
+let xss = a1 + s1*(a2 - a1)/(s1 - s2)
+echo "xrel_um = $&xss"
+let xssm = xss*1e-6
+* ---- run 3: release at x_ss, the square from 10 cycles on
+alterparam xrel = $&xssm
+alterparam rip = 0.1
+reset
+save v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.na)
+tran 20n 1.835m 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.na)
+.endc
+.end

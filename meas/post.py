@@ -1,0 +1,139 @@
+"""Figures that the transient benches cannot print themselves, read from the table that the deck
+wrote into $SIGNOFF_DIR (ngspice wrdata with wr_singlescale and wr_vecnames).
+
+    python3 -m meas.post freq|envelope|ripple
+
+Each prints `name = number` lines.  Any input that cannot give an honest figure (a missing or
+garbled table, too few cycles) ends the run with an error and exit status 1, never a figure."""
+import os
+import sys
+
+import numpy as np
+
+from meas import osc
+from meas.osc import MeasureError
+
+F0 = 32768.0
+
+
+def _table(name, cols):
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return osc.read_table(os.path.join(d, name), cols)
+
+
+def freq(tab):
+    """Frequency error against the twin, limiter delay and ACT edges (DR9, DR10)."""
+    t = tab["time"]
+    xm, xt = tab["v(xm)"], tab["v(xt)"]
+    t_end = t[-1]
+    f_osc = osc.frequency(t, xm, 0.0, "rise", 0.5 / F0, t_end)
+    f_twin = osc.frequency(t, xt, 0.0, "rise", 0.5 / F0, t_end)
+    n = osc.periods(t, xm, 0.0, "rise", 0.5 / F0, t_end).size
+    if n < 195:
+        raise MeasureError(f"only {n} cycles of the oscillator: the run must hold 200")
+    out = {"err_ppm": osc.error_ppm(f_osc, f_twin), "twin_err_ppm": osc.error_ppm(f_twin, F0),
+           "cycles": n}
+    # the last 20 cycles: the limiter's delay from DO crossing VCM to LO crossing VDD/2
+    t_from = t_end - 20.0 / F0
+    m = t >= t_from
+    tw, do, lo = t[m], tab["v(xdut.do)"][m] - tab["v(xdut.vcm)"][m], tab["v(xdut.lo)"][m] - 0.5 * tab["v(vdd)"][m]
+    act = tab["v(act)"][m]
+    out["lim_delay_rise_ns"] = 1e9 * _delay(tw, do, lo, "rise")
+    out["lim_delay_fall_ns"] = 1e9 * _delay(tw, do, lo, "fall")
+    lo_l, hi_l = np.min(act), np.max(act)
+    r, f = osc.edge_times(tw, act, lo_l, hi_l)
+    out["act_rise_ns"], out["act_fall_ns"] = 1e9 * r, 1e9 * f
+    mid = act - 0.5 * (lo_l + hi_l)
+    out["act_skew_ns"] = 1e9 * (_delay(tw, do, mid, "rise") - _delay(tw, do, mid, "fall"))
+    return out
+
+
+def _delay(t, a, b, edge):
+    """Mean delay from each crossing of a through 0 to the next crossing of b through 0 (same edge),
+    taken only where that next crossing comes within a quarter period."""
+    ta, tb = osc.crossings(t, a, 0.0, edge), osc.crossings(t, b, 0.0, edge)
+    d = []
+    for x in ta:
+        nxt = tb[tb >= x]
+        if nxt.size and nxt[0] - x < 0.25 / F0:
+            d.append(nxt[0] - x)
+    if len(d) < 5:
+        raise MeasureError(f"only {len(d)} {edge} edges follow their input within a quarter period")
+    return float(np.mean(d))
+
+
+def envelope(tab):
+    """Envelope change of each release over 100 cycles, the steady swing, CAO and DO extremes.
+    x_ss: the linear fit's slope is the envelope's rate at the middle of the run, where the
+    envelope is near its mean peak, so each release gives one point (A, dA/dn) of the line
+    dA/dn = (pi/Q)(x_ss - A)."""
+    t = tab["time"]
+    out = {}
+    fits = []
+    for col, name in (("v(xm1)", "dx_1um_nm"), ("v(xm2)", "dx_2um_nm")):
+        s, a, n = osc.envelope_slope(t, tab[col], t_from=2.0 / F0)
+        out[name] = 1000.0 * osc.envelope_change(t, tab[col], 100, F0, t_from=2.0 / F0)
+        fits.append((a, s))
+    out["xss_um"] = osc.steady_swing(fits[0][0], fits[0][1], fits[1][0], fits[1][1])
+    cao, vcm, do = tab["v(xdut2.cao)"], tab["v(xdut2.vcm)"], tab["v(xdut2.do)"]
+    out.update(cao_min_v=cao.min(), cao_max_v=cao.max(), caovcm_min_v=(cao - vcm).min(),
+               caovcm_max_v=(cao - vcm).max(), do_min_v=do.min(), do_max_v=do.max())
+    return out
+
+
+def ripple(tab, lim_col="v(xdut.xlim.na)"):
+    """Period deviation between rising CLK crossings of VDD/2, with and without the square, and the
+    ripple left at each node about its cycle's harmonic fit (DR4)."""
+    t = tab["time"]
+    clk = tab["v(clk)"] - 0.5 * tab["v(vdd)"]
+    t_rip = 10.0 / F0
+    edges = osc.crossings(t, clk, 0.0, "rise")
+    on = edges[edges > t_rip]
+    off = edges[(edges > 1.5 / F0) & (edges < t_rip)]
+    if on.size < 50:
+        raise MeasureError(f"only {on.size} rising CLK edges under the ripple: the run must hold 50 cycles")
+    if off.size < 6:
+        raise MeasureError(f"only {off.size} rising CLK edges before the ripple")
+    p_on, p_off = np.diff(on), np.diff(off)
+    out = {"dper_pp_ns": 1e9 * (p_on.max() - p_on.min()),
+           "dper_floor_ns": 1e9 * (p_off.max() - p_off.min()),
+           "rip_cycles": p_on.size}
+    vcm = tab["v(xdut.vcm)"]
+    nodes = (("rip_vcm_uv", vcm, 1e6), ("rip_cao_uv", tab["v(xdut.cao)"] - vcm, 1e6),
+             ("rip_do_uv", tab["v(xdut.do)"] - vcm, 1e6), ("rip_lim_mv", tab[lim_col], 1e3))
+    for name, x, scale in nodes:
+        out[name] = scale * osc.harmonic_residual_pp(t, x, on).max()
+        out[name.replace("_uv", "_floor_uv").replace("_mv", "_floor_mv")] = \
+            scale * osc.harmonic_residual_pp(t, x, off).max()
+    return out
+
+
+BENCHES = {
+    "freq": ("freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"], freq),
+    "envelope": ("envelope.txt", ["v(xm1)", "v(xm2)", "v(xdut2.cao)", "v(xdut2.vcm)", "v(xdut2.do)"], envelope),
+    "ripple": ("ripple.txt", ["v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.na)"], ripple),
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m meas.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    fname, cols, fn = BENCHES[argv[0]]
+    try:
+        figures = fn(_table(fname, cols))
+        for k, v in figures.items():
+            if not np.isfinite(v):
+                raise MeasureError(f"{k} is not finite")
+    except MeasureError as e:
+        print(f"post {argv[0]}: {e}", file=sys.stderr)
+        return 1
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

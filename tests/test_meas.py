@@ -1,0 +1,206 @@
+"""Tests of the measurement code (meas/osc.py, meas/post.py): signals with known answers, tight
+enough to catch a factor of 2 or a swapped edge or sign; worst-picking in both orders; missing and
+garbled input, which must fail."""
+import os
+
+import numpy as np
+import pytest
+
+from meas import osc, post
+from meas.osc import MeasureError
+
+F0 = 32768.0
+
+
+def sine(f, n_cycles, amp=1.0, step=20e-9, phase=0.0):
+    t = np.arange(0.0, n_cycles / f, step)
+    return t, amp * np.sin(2 * np.pi * f * t + phase)
+
+
+# ---- crossings, periods, frequency ------------------------------------------------------------
+
+def test_frequency_known_answer():
+    f = 32768.0 * (1 + 25e-6)
+    t, x = sine(f, 50)
+    assert osc.frequency(t, x) == pytest.approx(f, rel=1e-9)
+    assert osc.error_ppm(osc.frequency(t, x), F0) == pytest.approx(25.0, abs=0.01)
+
+
+def test_error_ppm_sign():
+    assert osc.error_ppm(F0 * (1 - 10e-6), F0) == pytest.approx(-10.0, abs=1e-6)
+    assert osc.error_ppm(F0 * (1 + 10e-6), F0) == pytest.approx(10.0, abs=1e-6)
+
+
+def test_crossing_edges_not_swapped():
+    # a sine starting at its positive peak: first fall at T/4, first rise at 3T/4
+    t, x = sine(1000.0, 3, phase=np.pi / 2, step=1e-7)
+    assert osc.crossings(t, x, 0, "fall")[0] == pytest.approx(0.25e-3, abs=1e-9)
+    assert osc.crossings(t, x, 0, "rise")[0] == pytest.approx(0.75e-3, abs=1e-9)
+    with pytest.raises(MeasureError):
+        osc.crossings(t, x, 0, "up")
+
+
+def test_period_deviation_pp():
+    # periods alternate 1.0 and 1.3 ms: p-p 0.3 ms, whatever the order
+    for order in ([1.0e-3, 1.3e-3], [1.3e-3, 1.0e-3]):
+        edges = np.cumsum([0.2e-3] + order * 5)
+        t = np.linspace(0, edges[-1] + 0.5e-3, 200001)
+        x = np.full_like(t, -1.0)
+        for e in edges:
+            x[(t >= e) & (t < e + 0.1e-3)] = 1.0
+        assert osc.period_deviation_pp(t, x, 0.0) == pytest.approx(0.3e-3, rel=1e-3)
+
+
+# ---- envelope and steady swing ----------------------------------------------------------------
+
+def test_cycle_peaks_and_slope_known_growth():
+    # A(n) = 1.0 + 0.002 n (um per cycle)
+    t = np.arange(0.0, 60 / F0, 20e-9)
+    x = (1.0 + 0.002 * F0 * t) * np.sin(2 * np.pi * F0 * t)
+    s, a, n = osc.envelope_slope(t, x)
+    assert s == pytest.approx(0.002, rel=1e-3)
+    assert n >= 58
+    s2, _, _ = osc.envelope_slope(t, (1.0 - 0.002 * F0 * t) * np.sin(2 * np.pi * F0 * t))
+    assert s2 == pytest.approx(-0.002, rel=1e-3)
+
+
+def test_steady_swing_known_line_both_orders():
+    # slope = (pi/Q)(xss - A) with Q = 2000, xss = 1.4
+    k = np.pi / 2000
+    s = lambda a: k * (1.4 - a)
+    assert osc.steady_swing(1.0, s(1.0), 2.0, s(2.0)) == pytest.approx(1.4, abs=1e-12)
+    assert osc.steady_swing(2.0, s(2.0), 1.0, s(1.0)) == pytest.approx(1.4, abs=1e-12)
+    with pytest.raises(MeasureError):
+        osc.steady_swing(1.0, 0.1, 2.0, 0.1)
+    with pytest.raises(MeasureError):
+        osc.steady_swing(1.0, np.nan, 2.0, 0.1)
+
+
+def test_cycles_to_reach():
+    t = np.arange(0.0, 40 / F0, 20e-9)
+    x = (0.2 + 0.01 * F0 * t) * np.sin(2 * np.pi * F0 * t)
+    # the peak near 25.25 cycles is 0.4525: x passes 0.45 just before it, at 25.22 cycles
+    assert osc.cycles_to_reach(t, x, 0.45, F0) == pytest.approx(25.22, abs=0.02)
+    assert osc.cycles_to_reach(t, x, 0.45, 2 * F0) == pytest.approx(50.44, abs=0.04)
+    with pytest.raises(MeasureError):
+        osc.cycles_to_reach(t, x, 5.0, F0)
+
+
+# ---- edges and ripple -------------------------------------------------------------------------
+
+def trapezoid(rise, fall, period=10e-6, n=6, step=1e-9):
+    t = np.arange(0.0, n * period, step)
+    ph = np.mod(t, period)
+    x = np.clip(ph / rise, 0, 1)
+    x = np.where(ph > period / 2, np.clip(1 - (ph - period / 2) / fall, 0, 1), x)
+    return t, x
+
+
+@pytest.mark.parametrize("rise,fall", [(50e-9, 150e-9), (150e-9, 50e-9)])
+def test_edge_times_not_swapped(rise, fall):
+    t, x = trapezoid(rise, fall)
+    r, f = osc.edge_times(t, x, 0.0, 1.0)
+    assert r == pytest.approx(0.8 * rise, rel=0.02)
+    assert f == pytest.approx(0.8 * fall, rel=0.02)
+
+
+def test_harmonic_residual_finds_square_ripple():
+    t = np.arange(0.0, 8 / F0, 5e-9)
+    sq = 0.5e-3 * np.sign(np.sin(2 * np.pi * 1e6 * t + 0.3))
+    x = 0.4 * np.sin(2 * np.pi * F0 * t) + 0.02 * np.sin(4 * np.pi * F0 * t)
+    edges = osc.crossings(t, np.sin(2 * np.pi * F0 * t - 0.1), 0, "rise")
+    clean = osc.harmonic_residual_pp(t, x, edges)
+    dirty = osc.harmonic_residual_pp(t, x + sq, edges)
+    assert clean.max() < 1e-6
+    # a cycle holds 30.5 of the square's periods, so the fit takes up a little of it: within 15 %
+    assert dirty.max() == pytest.approx(1.0e-3, rel=0.15)
+    assert osc.harmonic_residual_pp(t, x + 2 * sq, edges).max() == pytest.approx(2.0e-3, rel=0.15)
+
+
+# ---- input that must fail ----------------------------------------------------------------------
+
+def test_bad_waveforms_fail():
+    with pytest.raises(MeasureError):
+        osc.frequency([0, 1, 2], [0, 1, 0])
+    with pytest.raises(MeasureError):
+        osc.crossings([0, 1, 1, 2], [0, 1, -1, 1])
+    with pytest.raises(MeasureError):
+        osc.crossings([0, 1, 2, 3], [0, np.nan, -1, 1])
+    t, x = sine(F0, 1.2)
+    with pytest.raises(MeasureError):
+        osc.frequency(t, x)
+
+
+def write_table(path, names, cols):
+    with open(path, "w") as f:
+        f.write(" ".join(["time"] + names) + "\n")
+        for row in np.stack(cols, axis=1):
+            f.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
+def test_read_table_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        osc.read_table(tmp_path / "none.txt", ["v(a)"])
+    p = tmp_path / "g.txt"
+    p.write_text("time v(a)\n0 1\n1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        osc.read_table(p, ["v(a)"])
+    p.write_text("time v(a)\n0 1\n1e-9 2\n")
+    with pytest.raises(MeasureError):
+        osc.read_table(p, ["v(b)"])
+
+
+# ---- post, end to end on synthetic tables ----------------------------------------------------
+
+def test_post_freq_known_error(tmp_path, monkeypatch, capsys):
+    f_osc, f_tw = F0 * (1 + 12e-6), F0 * (1 - 1.5e-6)
+    t = np.arange(0.0, 201.5 / F0, 20e-9)
+    w = 2 * np.pi * f_osc * t
+    xm, xt = 1.5 * np.sin(w), 1.5 * np.sin(2 * np.pi * f_tw * t)
+    vcm = np.full_like(t, 0.85)
+    do = vcm - 0.4 * np.cos(w)          # the differentiator's output: -90 deg from velocity
+    # LO follows DO's crossings 30 ns later on the rise and 40 ns on the fall, with 2 ns edges
+    tr = osc.crossings(t, do - vcm, 0, "rise")
+    tf = osc.crossings(t, do - vcm, 0, "fall")
+    bp = sorted([(x + 30e-9 - 1e-9, 0.0) for x in tr] + [(x + 30e-9 + 1e-9, 1.8) for x in tr]
+                + [(x + 40e-9 - 1e-9, 1.8) for x in tf] + [(x + 40e-9 + 1e-9, 0.0) for x in tf])
+    lo = np.interp(t, [b[0] for b in bp], [b[1] for b in bp])
+    act = 0.2 + 0.6 * lo / 1.8
+    write_table(tmp_path / "freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"],
+                [t, xm, xt, do, vcm, lo, act, np.full_like(t, 1.8)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["freq"]) == 0
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())
+    assert float(out["err_ppm"]) == pytest.approx(13.5, abs=0.05)
+    assert float(out["twin_err_ppm"]) == pytest.approx(-1.5, abs=0.05)
+    assert float(out["lim_delay_rise_ns"]) == pytest.approx(30, abs=2)
+    assert float(out["lim_delay_fall_ns"]) == pytest.approx(40, abs=2)
+
+
+def test_post_envelope_known_swing(tmp_path, monkeypatch, capsys):
+    q = 2000.0
+    t = np.arange(0.0, 100.3 / F0, 20e-9)
+    n = F0 * t
+    a1 = 1.4 - 0.4 * np.exp(-np.pi * n / q)
+    a2 = 1.4 + 0.6 * np.exp(-np.pi * n / q)
+    s = np.sin(2 * np.pi * F0 * t)
+    cao = 0.85 + 0.255 * a2 * np.cos(2 * np.pi * F0 * t)
+    write_table(tmp_path / "envelope.txt", ["v(xm1)", "v(xm2)", "v(xdut2.cao)", "v(xdut2.vcm)", "v(xdut2.do)"],
+                [t, a1 * s, a2 * s, cao, np.full_like(t, 0.85), cao])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["envelope"]) == 0
+    out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())}
+    assert out["xss_um"] == pytest.approx(1.4, abs=0.005)
+    # growth from 1.0 um over 100 cycles: 0.4 (1 - exp(-pi 100 / 2000)) = 0.0581 um
+    assert out["dx_1um_nm"] == pytest.approx(58.1, rel=0.01)
+    assert out["dx_2um_nm"] == pytest.approx(-87.2, rel=0.01)
+    assert out["caovcm_max_v"] == pytest.approx(0.255 * 2.0, rel=0.01)
+
+
+def test_post_missing_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for b in ("freq", "envelope", "ripple"):
+        assert post.main([b]) == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert post.main(["freq"]) == 1
+    assert post.main(["nokit"]) == 2
