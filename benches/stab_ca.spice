@@ -1,0 +1,61 @@
+* stab_ca: phase margin of vt_ca's feedback loop, closed, with its real loads
+*
+* The loop is broken between the OTA's output (oo) and CAO (the feedback network and the load)
+* by Middlebrook's double injection: a 0 V source VPR in series (voltage injection) and a
+* current source IINJ into CAO (current injection), one at a time, each AC 1 in its own .ac run.
+* Tv = -v(oo)/v(cao); Ti = -i_y/i_x with i_y = -i(VPR) (from the OTA into CAO) and
+* i_x = 1 - i(VPR) (on into the network and load); T = (Tv Ti - 1)/(Tv + Ti + 2), exact for a
+* bilateral loop. Surroundings as in operation, TEST = 0: the sense electrode 0.3 pF to an AC
+* ground plus 50 fF of wire at SENSE, CT's free plate on VCM; the differentiator's input (39.8 kOhm
+* in series with 3 pF to its virtual ground) plus 50 fF at CAO; VCM from the bias block's model,
+* TONE parked at VCM through the tester's 1 kOhm, IB sunk by 1 uA.
+* Printed: ugf_hz (|T| = 1), pm_deg (180 + phase of T there), t_f0_db (loop gain at f0),
+* gbw_hz (the OTA's open-loop gain-bandwidth, |A| x f at 1 MHz, A = -v(oo)/v(inn) in run 1).
+VDD vdd 0 {vdd}
+IIB ib 0 1u
+VVCM vcmsrc 0 {0.47*vdd}
+RVCM vcmsrc vcm 100k
+CVCM vcm 0 20p
+VTEST test 0 0
+VTONE tonesrc 0 {0.47*vdd}
+RTONE tonesrc tone 1k
+CSEN sense 0 0.3p
+CWS sense 0 50f
+XA vdd 0 vcm inn oo ib vt_ca_ota
+VPR cao oo DC 0 AC 1
+IINJ 0 cao DC 0 AC 0
+XN vdd 0 sense tone test vcm inn cao ib vt_ca_net
+RDIF cao ndif 39.8k
+CDIF ndif 0 3p
+CWC cao 0 50f
+.control
+set num_threads=1
+ac dec 50 100 1g
+alter @VPR[acmag] = 0
+alter @IINJ[acmag] = 1
+ac dec 50 100 1g
+let tv = -ac1.v(oo)/ac1.v(cao)
+let iy = -i(VPR)
+let ix = 1 - i(VPR)
+let ti = -iy/ix
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac ugf_hz when tmag=1 fall=1
+meas ac ph_u find tph when tmag=1 fall=1
+let pm = 180 + ph_u
+let ph_w = ph_u
+if pm > 360
+  let pm = pm - 360
+end
+meas ac t_f0 find tmag at=32768
+let t_f0_db = 20*log10(t_f0)
+let a = mag(ac1.v(oo)/ac1.v(inn))
+meas ac a1m find a at=1e6
+let gbw = a1m*1e6
+echo "ugf_hz = $&ugf_hz"
+echo "pm_deg = $&pm"
+echo "t_f0_db = $&t_f0_db"
+echo "gbw_hz = $&gbw"
+.endc
+.end
