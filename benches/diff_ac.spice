@@ -25,22 +25,22 @@ CLD do 0 0.52p
 
 * copy 1: R2 as one res_high_po of the same total (DR11), the rest as vt_diff_net
 XA1 vdd 0 inp1 inn1 do1 ib1 vt_diff_ota
-XR11 cao nr11 0 sky130_fd_pr__res_high_po w=0.35 l=39
+XR11 cao nr11 0 sky130_fd_pr__res_high_po w=0.35 l=62
 XC11 nr11 inn1 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 XR21 do1 inn1 0 sky130_fd_pr__res_high_po w=0.35 l=1400
 XCA1 cao inp1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCB1 inp1 vcm sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCB1 inp1 vcm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMPA1 inp1 inp1 npa1 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB1 vcm vcm npa1 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CLD1 do1 0 0.52p
 * copy 2: vt_diff without the lag cancellation (CA left out: + input held at VCM through CB)
 IIB2 ib2 0 1u
 XA2 vdd 0 inp2 inn2 do2 ib2 vt_diff_ota
-XR12 cao nr12 0 sky130_fd_pr__res_high_po w=0.35 l=39
+XR12 cao nr12 0 sky130_fd_pr__res_high_po w=0.35 l=62
 XC12 nr12 inn2 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 XR2A2 do2 n2a2 0 sky130_fd_pr__res_high_po w=0.35 l=700
 XR2B2 n2a2 inn2 0 sky130_fd_pr__res_high_po w=0.35 l=700
-XCB2 inp2 vcm sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCB2 inp2 vcm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMPA2 inp2 inp2 npa2 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB2 vcm vcm npa2 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CLD2 do2 0 0.52p

@@ -6,8 +6,8 @@
 * Tv = -v(oo)/v(cao); Ti = -i_y/i_x with i_y = -i(VPR) (from the OTA into CAO) and
 * i_x = 1 - i(VPR) (on into the network and load); T = (Tv Ti - 1)/(Tv + Ti + 2), exact for a
 * bilateral loop. Surroundings as in operation, TEST = 0: the sense electrode 0.3 pF to an AC
-* ground plus 50 fF of wire at SENSE, CT's free plate on VCM; the differentiator's input (39.8 kOhm
-* in series with 3 pF to its virtual ground) plus 50 fF at CAO; VCM from the bias block's model,
+* ground plus 50 fF of wire at SENSE, CT's free plate on VCM; the real differentiator (vt_diff, its
+* own 1 uA bias sink, DO loaded by the limiter's 0.55 pF) plus 50 fF at CAO; VCM from the bias block's model,
 * TONE parked at VCM through the tester's 1 kOhm, IB sunk by 1 uA.
 * Printed: ugf_hz (|T| = 1), pm_deg (180 + phase of T there), t_f0_db (loop gain at f0),
 * gbw_hz (the OTA's open-loop gain-bandwidth, |A| x f at 1 MHz, A = -v(oo)/v(inn) in run 1).
@@ -25,8 +25,9 @@ XA vdd 0 vcm inn oo ib vt_ca_ota
 VPR cao oo DC 0 AC 1
 IINJ 0 cao DC 0 AC 0
 XN vdd 0 sense tone test vcm inn cao ib vt_ca_net
-RDIF cao ndif 39.8k
-CDIF ndif 0 3p
+IIB2 ib2 0 1u
+XDIF vdd 0 cao vcm do ib2 vt_diff
+CDO do 0 0.55p
 CWC cao 0 50f
 .control
 set num_threads=1
@@ -41,7 +42,7 @@ let ti = -iy/ix
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
-meas ac ugf_hz when tmag=1 fall=1
+meas ac fu when tmag=1 fall=1
 meas ac ph_u find tph when tmag=1 fall=1
 let pm = 180 + ph_u
 let ph_w = ph_u
@@ -53,7 +54,7 @@ let t_f0_db = 20*log10(t_f0)
 let a = mag(ac1.v(oo)/ac1.v(inn))
 meas ac a1m find a at=1e6
 let gbw = a1m*1e6
-echo "ugf_hz = $&ugf_hz"
+echo "ugf_hz = $&fu"
 echo "pm_deg = $&pm"
 echo "t_f0_db = $&t_f0_db"
 echo "gbw_hz = $&gbw"

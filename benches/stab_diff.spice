@@ -37,10 +37,10 @@ ac dec 200 10k 1g
 let t = -v(inn)/v(inng)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
-meas ac ugf_hz when tm=1 fall=1
-meas ac tp_u find tp at=ugf_hz
-let pm = 180 + tp_u
+meas ac fu when tm=1 fall=1
+meas ac tpu find tp at=fu
+let pm = 180 + tpu
 echo "pm_deg = $&pm"
-echo "ugf_hz = $&ugf_hz"
+echo "ugf_hz = $&fu"
 .endc
 .end

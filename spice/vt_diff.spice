@@ -2,9 +2,9 @@
 *
 * DO - VCM = -j G (CAO - VCM) at f0 = 32.768 kHz, G = w0 R2 C1 (1 - a) = 0.84 at tt.
 * CAO -> R1 -> C1 -> INN (OTA - input); R2 (8 res_high_po segments, DR11) from DO to INN.
-* R1 C1 puts the network's pole near 40 f0, where the OTA's loop is stable (DR2); its lag at f0,
-* theta = w0 R1 C1 = 1.4 deg, is cancelled by feeding the OTA's + input (INP) with
-* VCM + a (CAO - VCM), a = 1/48 = G theta, from a MIM capacitive divider held at VCM by a
+* R1 C1 puts the network's pole near 25 f0, where the OTA's loop is stable (DR2); its lag at f0,
+* theta = w0 R1 C1 = 2.2 deg, is cancelled by feeding the OTA's + input (INP) with
+* VCM + a (CAO - VCM), a = 1/33 = G theta, from a MIM capacitive divider held at VCM by a
 * pseudo-resistor. Then DO - VCM = (a - 1) j G (CAO - VCM): -90 deg at f0, with no trim; about half of
 * the cancelled lag comes back at the R, C corners (a is a ratio, theta follows R C).
 * OTA: two-stage Miller, PMOS lvt input pair, NMOS mirror load, NMOS common-source second stage
@@ -45,8 +45,9 @@ XCC   D1B  OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * ---------------------------------------------------------------------------------------------
 .subckt vt_diff_net CAO VCM INP INN DO VSS
 * all resistors res_high_po w = 0.35 um: about 1 kOhm per um of length, body on VSS
-XR1   CAO  NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=39
-* R1 = 39.8 kOhm: R1 C1 pole near 40 f0 (1.3 MHz), lag at f0 theta = 1.4 deg, cancelled below
+XR1   CAO  NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=62
+* R1 = 62 kOhm: R1 C1 pole near 26 f0 (0.85 MHz), lag at f0 theta = 2.2 deg, cancelled below;
+* at 40 f0 (39.8 kOhm) the loop's margin was 41 deg, at 26 f0 it is 56 deg (stab_diff)
 XC1   NR1  INN sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 * C1 = 3.0 pF; G = w0 R2 C1 (1 - a) = 0.84 at f0
 XR2A  DO   N2A VSS sky130_fd_pr__res_high_po w=0.35 l=175
@@ -65,8 +66,9 @@ XR2H  N2G  INN VSS sky130_fd_pr__res_high_po w=0.35 l=175
 * This one draws 1.6 nA at 0.51 V of CAO swing; MIM ratios track over process and temperature.
 XCA   CAO  INP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * CA about 32 fF, the smallest unit that keeps the ratio's edge error near 1 %
-XCB   INP  VCM sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-* CB about 1.35 pF: with the input pair's gate (~20 fF) a = 1/48 = G theta
+XCB   INP  VCM sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* CB about 0.97 pF: with the input pair's gate (~20 fF) a = 1/33 = G theta, set so that the phase
+* at f0 is -90.0 deg at tt (benches/diff_ac.spice)
 XMPA  INP  INP NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB  VCM  VCM NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pseudo-resistor holds INP's DC at VCM: two back-to-back diode PMOS, > 10 GOhm near zero bias,

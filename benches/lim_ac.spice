@@ -1,0 +1,51 @@
+* lim_ac: vt_lim small signal at its self-biased point (DR5), loaded by vt_degain, vt_buf and 0.35 pF
+*
+* .op (no large signal: the limiter rests at its own trip point), then .ac from DO to LO at f0:
+* gain_vv and phase_deg (LO relative to DO, 0 = in phase; positive = lead).  Then AC 1 on VDD
+* instead: vdd_ir_vv = |LO from VDD| / |LO from DO| at 1 MHz (input-referred VDD sensitivity;
+* target <= 0.002, i.e. 0.2 mV for 100 mV).  Also gain_1meg_vv, lo_rest_v (LO's rest level over
+* VDD/2) and i_rest_ua (supply current of the three blocks at rest).
+* DO comes from a source through 20 kOhm; VCM from the bench model of vt_bias.
+
+* numerics: the pseudo-resistor nodes (X, Y, I5, VMF and the wells between) have > 1e11 Ohm to
+* anything; 1e15 Ohm from every node gives Newton a DC path at 1e-4 of their conductance
+.option rshunt=1e15
+VDD vdd 0 dc {vdd} ac 0
+IIB ib 0 1u
+IIB2 ib2 0 1u
+VVCM vcmsrc 0 {0.47*vdd}
+RVCM vcmsrc vcm 100k
+CVCM vcm 0 20p
+VDO dos 0 dc {0.47*vdd} ac 1
+RDO dos do 20k
+
+XLIM vdd 0 do vcm lo clk ib vt_lim
+XDG vdd 0 lo dg vt_degain
+XBUF vdd 0 dg act ib2 vt_buf
+CACT act 0 0.35p
+CCLK clk 0 20f
+
+.control
+set num_threads=1
+op
+let lo_rest_v = v(lo) - v(vdd)/2
+let i_rest_ua = -1e6*i(vdd)
+echo "lo_rest_v = $&lo_rest_v"
+echo "i_rest_ua = $&i_rest_ua"
+ac lin 1 32768 32768
+let h = v(lo)/v(do)
+let gain_vv = mag(h)
+let phase_deg = 180/pi*cph(h)
+echo "gain_vv = $&gain_vv"
+echo "phase_deg = $&phase_deg"
+ac lin 1 1meg 1meg
+let g1 = mag(v(lo)/v(do))
+echo "gain_1meg_vv = $&g1"
+set g1v = "$&g1"
+alter @vdo[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1meg 1meg
+let vdd_ir_vv = mag(v(lo))/$g1v
+echo "vdd_ir_vv = $&vdd_ir_vv"
+.endc
+.end

@@ -1,0 +1,101 @@
+* lim_tran: vt_lim -> vt_degain -> vt_buf in large signal, DO a 0.3 V sine about VCM at f0
+*
+* DO from a source through 20 kOhm (the differentiator's output impedance and wire), VCM from the
+* bench model of vt_bias, ACT into 0.35 pF (electrode plus wire), CLK into 20 fF (the counter).
+* The sine starts at its mean at t = 0 from the operating point (the AC couplings start centred);
+* 8 cycles, the last 3 measured (f0 = 32768 Hz, T = 30.5176 us).  Printed:
+* delay_rise_ns, delay_fall_ns: DO crossing its mean to LO crossing VDD/2 (target <= 50, matched
+* within 10); lo_duty; act_pp_v and g_act = act_pp_v / VDD (0.41 +- 0.05); act_rise_ns,
+* act_fall_ns (10-90 %, <= 100); act_skew_ns: the delay from DO's crossing to ACT's 50 % point,
+* rising minus falling (<= 30); i_ua: mean supply current of the three blocks over the last 3
+* whole cycles (IB currents included: both IB diodes hang on VDD), and split: i_lim_ua (vt_lim,
+* target 5) and i_dgbuf_ua (vt_degain + vt_buf, target 5).  clk_swing_v: CLK p-p; vcm_pp_uv: the
+* limiter's feed-through and kick-back on the bench VCM (p-p); ivcm_na: the AC current at f0 that
+* this takes from VCM (half the p-p over the bench model's 100 kOhm || 20 pF; target <= 10 nA).
+
+* numerics: the pseudo-resistor nodes (X, Y, I5, VMF and the wells between) have > 1e11 Ohm to
+* anything; 1e15 Ohm from every node gives Newton a DC path at 1e-4 of their conductance
+.option rshunt=1e15
+VDD vdd 0 {vdd}
+IIB ib 0 1u
+IIB2 ib2 0 1u
+VVCM vcmsrc 0 {0.47*vdd}
+RVCM vcmsrc vcm 100k
+CVCM vcm 0 20p
+VDO dos 0 dc {0.47*vdd} sin({0.47*vdd} 0.3 32768 0 0 0)
+RDO dos do 20k
+
+* 0 V ammeters split the supply current by block (IB currents return through the IB diodes)
+VAL vdd vddl 0
+VAB vdd vddb 0
+XLIM vddl 0 do vcm lo clk ib vt_lim
+XDG vddb 0 lo dg vt_degain
+XBUF vddb 0 dg act ib2 vt_buf
+CACT act 0 0.35p
+CCLK clk 0 20f
+
+.control
+set num_threads=1
+save v(do) v(lo) v(act) v(clk) i(vdd) v(vdd) i(val) i(vab) v(vcm)
+tran 20n 244.14u 0 20n
+let vd = v(vdd)[0]
+let vh = vd/2
+let vm = 0.47*vd
+let t0 = 5/32768
+let t1 = 8/32768
+let tq = 5.25/32768
+meas tran tdr when v(do)=vm rise=1 from=tq
+meas tran tlr when v(lo)=vh rise=1 from=tq
+meas tran tdf when v(do)=vm fall=1 from=tq
+meas tran tlf when v(lo)=vh fall=1 from=tq
+let delay_rise_ns = 1e9*(tlr - tdr)
+let delay_fall_ns = 1e9*(tlf - tdf)
+meas tran tlr2 when v(lo)=vh rise=2 from=tq
+let lo_duty = (tlf - tlr)/(tlr2 - tlr)
+let lo_duty = lo_duty + (lo_duty lt 0)
+meas tran amax max v(act) from=t0 to=t1
+meas tran amin min v(act) from=t0 to=t1
+let act_pp_v = amax - amin
+let g_act = act_pp_v/vd
+let a10 = amin + 0.1*act_pp_v
+let a50 = amin + 0.5*act_pp_v
+let a90 = amin + 0.9*act_pp_v
+meas tran ar1 when v(act)=a10 rise=1 from=tq
+meas tran ar9 when v(act)=a90 rise=1 from=tq
+meas tran af9 when v(act)=a90 fall=1 from=tq
+meas tran af1 when v(act)=a10 fall=1 from=tq
+meas tran ar5 when v(act)=a50 rise=1 from=tq
+meas tran af5 when v(act)=a50 fall=1 from=tq
+let act_rise_ns = 1e9*(ar9 - ar1)
+let act_fall_ns = 1e9*(af1 - af9)
+let act_skew_ns = 1e9*((ar5 - tdr) - (af5 - tdf))
+meas tran iavg avg i(vdd) from=t0 to=t1
+let i_ua = -1e6*iavg
+meas tran ilav avg i(val) from=t0 to=t1
+meas tran ibav avg i(vab) from=t0 to=t1
+let i_lim_ua = 1e6*ilav
+let i_dgbuf_ua = 1e6*ibav
+meas tran cmax max v(clk) from=t0 to=t1
+meas tran cmin min v(clk) from=t0 to=t1
+let clk_swing_v = cmax - cmin
+meas tran vcmax max v(vcm) from=t0 to=t1
+meas tran vcmin min v(vcm) from=t0 to=t1
+let vcm_pp_uv = 1e6*(vcmax - vcmin)
+let ivcm_na = 1e9*(vcmax - vcmin)/2*(1/100e3 + 2*3.141592653589793*32768*20e-12)
+echo "delay_rise_ns = $&delay_rise_ns"
+echo "delay_fall_ns = $&delay_fall_ns"
+echo "lo_duty = $&lo_duty"
+echo "act_pp_v = $&act_pp_v"
+echo "g_act = $&g_act"
+echo "act_rise_ns = $&act_rise_ns"
+echo "act_fall_ns = $&act_fall_ns"
+echo "act_skew_ns = $&act_skew_ns"
+echo "i_ua = $&i_ua"
+echo "i_lim_ua = $&i_lim_ua"
+echo "i_dgbuf_ua = $&i_dgbuf_ua"
+echo "clk_swing_v = $&clk_swing_v"
+echo "vcm_pp_uv = $&vcm_pp_uv"
+echo "ivcm_na = $&ivcm_na"
+wrdata lim_tran.txt v(do) v(lo) v(act) v(clk)
+.endc
+.end

@@ -1,0 +1,97 @@
+* vt_lim: Viotick's continuous-time hard limiter.  AC-coupled, self-biased at its trip point (DR5).
+*
+* DO -> CC -> X and VCM -> CY -> Y: both inputs are held at VCM by matched symmetric pseudo-resistors,
+* so at rest the limiter sits at its own trip point whatever the DC offsets of the stages before,
+* and in operation it trips at DO's mean (the sine is symmetric about the pseudo-resistors' node, and
+* a symmetric pseudo-resistor rectifies next to nothing: about 20 uV of shift for 0.6 V).  Y sees
+* VCM's ripple through CY as X sees it through DO, so VCM ripple is common mode.
+* Gain: four fully differential stages (PMOS lvt pair, NMOS diode load with a cross-coupled NMOS pair
+* at 0.65 of the diode's width: gain ~3 each, time constant ~5 ns, outputs at an NMOS Vgs,
+* VSS-referenced; fully differential, so the large-signal swing is symmetric and each stage trips at
+* its balance), a differential-to-single-ended stage (gain ~3, swing +-0.6 V about its balance),
+* then the output inverter, AC-coupled and self-biased through pseudo-resistors from LO, so LO rests
+* at the inverter's trip point.  ~300 of VSS-referenced gain ahead of the inverter divides its
+* VDD-tracking trip point, input-referred.
+* Every tail is mirrored from the IB diode (vt_bias sinks ~1 uA): IB 1 + tails 1 + 0.5 + 0.5 + 0.5 + 2
+* = 5.5 uA at tt, plus the output inverters' current.  Open issue: I5 swings +-0.5 V about the
+* inverters' trip point, which leaves their lvt PMOS or NMOS partly on in each half cycle (static
+* current 1.4 uA at tt, ~8 uA at ff_hot); at rest both inverters sit at their trip points (~21 uA
+* at tt, 34 uA at ff_hot) until the oscillation starts.
+* Non-inverting: LO high when DO - VCM > 0.  CLK is a separately buffered copy for the counter.
+* Ports: VDD VSS DO VCM LO CLK IB
+.subckt vt_lim VDD VSS DO VCM LO CLK IB
+* ---- bias: IB diode (lvt keeps the IB pin >= 0.6 V at ss_cold); 0.2 pF to VDD so VDD ripple
+* leaves the tails' Vsg alone
+XMB   IB   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCB   IB   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* ---- input coupling: CC ~0.5 pF is DO's whole load (brief: <= 0.5 pF); CY matches it
+XCC   DO   X   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCY   VCM  Y   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* pseudo-resistors: two diode PMOS back to back, well on their middle node so the pair is
+* symmetric end for end; tens of GOhm near 0 V at every corner: CC corner ~10 Hz, ~0.02 deg at f0.
+* L = 4, not 20: their gate capacitance bridges X to VCM, and at L = 20 it fed 0.3 mV p-p of DO
+* into VCM; at L = 4, 80 uV (0.6 nA at f0)
+XPX1  X    X   NPX NPX sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPX2  VCM  VCM NPX NPX sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPY1  Y    Y   NPY NPY sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPY2  VCM  VCM NPY NPY sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- stage 1: 1 uA tail; pair W/L 4/1 in weak inversion (gm ~14 uS), L = 1 for offset
+XT1   S1   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1X  A1X  X   S1  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1Y  A1Y  Y   S1  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load: diode 1/0.5 with a cross-coupled 0.65/0.5 (ratio 0.65 < 1: no latch at any corner);
+* L = 0.5 keeps the nodes light (each stage's lag at f0 ~0.06 deg)
+XD1X  A1X  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1Y  A1Y  A1Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK1X  A1X  A1Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XK1Y  A1Y  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
+* ---- stages 2 to 4: 0.5 uA tails; pair 2/0.5 (light nodes, ~12 fF); same load ratio
+XT2   S2   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2X  A2X  A1X S2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2Y  A2Y  A1Y S2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2X  A2X  A2X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XD2Y  A2Y  A2Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XK2X  A2X  A2Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XK2Y  A2Y  A2X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT3   S3   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3X  A3X  A2X S3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3Y  A3Y  A2Y S3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3X  A3X  A3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XD3Y  A3Y  A3Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XK3X  A3X  A3Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XK3Y  A3Y  A3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT4   S4   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4X  A4X  A3X S4  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4Y  A4Y  A3Y S4  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD4X  A4X  A4X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XD4Y  A4Y  A4Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XK4X  A4X  A4Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XK4Y  A4Y  A4X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- stage 5: differential to single-ended, 2 uA tail; mirror diode D5 on the A4Y side, output O5
+* on the A4X side (O5 falls when DO rises; the output inverter restores the sign).  R5 (600 kOhm)
+* from O5 to D5: O5 swings +-(I/2) R5 = +-0.6 V about the mirror's balance level, symmetric, and
+* the stage's gain is ~3 with R5/2 C near 10 MHz (a bare mirror output: gain 16, 1.4 deg at f0)
+XT5   S5   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5X  O5   A4X S5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP5Y  D5   A4Y S5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5Y  D5   D5  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5X  O5   D5  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR5   O5   D5  VSS sky130_fd_pr__res_high_po w=0.35 l=590
+* ---- output: O5 -> CC5 (0.13 pF, ~4x the inverters' input) -> I5.  LO's rest level is fed back to
+* I5 through two pseudo-resistors with a quiet node VMF (0.5 pF to VSS) between them: neither bridges
+* the inverter, so their gate capacitance is not Miller-multiplied onto I5.  At rest LO = VMF = I5:
+* the inverter sits at its trip point.  In operation VMF holds LO's mean, ~VDD/2.
+XCC5  O5   I5  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XPF1  LO   LO  NPF NPF sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPF2  VMF  VMF NPF NPF sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCVM  VMF  VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XPG1  VMF  VMF NPG NPG sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG2  I5   I5  NPG NPG sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LO inverter: lvt PMOS 1.2/1 sources vt_degain's ~1.5 uA with ~20 mV drop; NMOS 0.42/1 only
+* discharges a divider to VSS; the ratio puts the trip point near VDD/2, where VMF sits
+XNLO  LO   I5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPLO  LO   I5  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* CLK: its own identical inverter from I5 (same sign as LO), into the counter's ~20 fF
+XNCK  CLK  I5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPCK  CLK  I5  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+.ends vt_lim
