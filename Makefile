@@ -20,13 +20,14 @@ sim:
 	signoff sim $(CFG) $(B) --corner $(C)
 
 demo:
-	signoff sim $(CFG) freq --corner tt
-	signoff sim $(CFG) envelope --corner tt
-	signoff sim $(CFG) power --corner tt
-	$(PYTHON) -m meas.plots startup build/demo
+	signoff sim $(CFG) freq envelope power startup --corner tt --out build/demo
+	$(PYTHON) -m meas.plots startup build/demo/spec/startup/tt build/demo/startup.png
+	@echo "start-up plot: build/demo/startup.png"
 
+# the datasheet's plots, from the demo's runs (make demo first)
 plots:
-	$(PYTHON) -m meas.plots all docs/img
+	$(PYTHON) -m meas.plots startup build/demo/spec/startup/tt docs/img/startup_tt.png
+	$(PYTHON) -m meas.plots envelope build/demo/spec/envelope/tt docs/img/envelope_tt.png
 
 review:
 	bash runs/review.sh

@@ -3,7 +3,8 @@
 * The whole chip sustains the resonator released with full velocity at 0.2 um (DR1).  The run stops
 * when the displacement first passes 0.45 um, or after 320 cycles (9.77 ms), whichever is first; the
 * row's limit is 300 cycles.  cycles = f0 t(0.45 um), counted from the release at t = 0.
-* Fixed step: trap, 20 ns maximum; reltol 1e-4 from the sign-off header.
+* Fixed step: trap, 20 ns maximum; reltol 1e-4 from the sign-off header.  The displacement is
+* written to startup.txt for the datasheet's start-up plot (meas/plots.py).
 .include $ROOT/benches/resonator.spice
 .include $ROOT/spice/viotick.spice
 
@@ -26,5 +27,8 @@ tran 20n 9.77m 0 20n
 meas tran t45 when v(xm)=0.45 rise=1
 let cyc = t45*32768
 echo "cycles = $&cyc"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(xm)
 .endc
 .end

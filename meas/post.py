@@ -24,7 +24,8 @@ def _table(name, cols):
 
 
 def freq(tab):
-    """Frequency error against the twin, limiter delay and ACT edges (DR9, DR10)."""
+    """Frequency error against the twin, limiter delay and ACT edges (DR9, DR10), and DO's mean
+    against VCM (the differentiator's offset, which the AC-coupled limiter ignores)."""
     t = tab["time"]
     xm, xt = tab["v(xm)"], tab["v(xt)"]
     t_end = t[-1]
@@ -35,10 +36,13 @@ def freq(tab):
         raise MeasureError(f"only {n} cycles of the oscillator: the run must hold 200")
     out = {"err_ppm": osc.error_ppm(f_osc, f_twin), "twin_err_ppm": osc.error_ppm(f_twin, F0),
            "cycles": n}
-    # the last 20 cycles: the limiter's delay from DO crossing VCM to LO crossing VDD/2
+    # the last 20 cycles: the limiter's delay from DO crossing its own mean (the limiter is
+    # AC-coupled, so it trips there, not at VCM) to LO crossing VDD/2
     t_from = t_end - 20.0 / F0
     m = t >= t_from
-    tw, do, lo = t[m], tab["v(xdut.do)"][m] - tab["v(xdut.vcm)"][m], tab["v(xdut.lo)"][m] - 0.5 * tab["v(vdd)"][m]
+    tw, do, lo = t[m], tab["v(xdut.do)"][m], tab["v(xdut.lo)"][m] - 0.5 * tab["v(vdd)"][m]
+    do = do - _cycle_mean(tw, do)
+    out["do_offset_mv"] = 1e3 * (_cycle_mean(tw, tab["v(xdut.do)"][m]) - np.mean(tab["v(xdut.vcm)"][m]))
     act = tab["v(act)"][m]
     out["lim_delay_rise_ns"] = 1e9 * _delay(tw, do, lo, "rise")
     out["lim_delay_fall_ns"] = 1e9 * _delay(tw, do, lo, "fall")
@@ -48,6 +52,19 @@ def freq(tab):
     mid = act - 0.5 * (lo_l + hi_l)
     out["act_skew_ns"] = 1e9 * (_delay(tw, do, mid, "rise") - _delay(tw, do, mid, "fall"))
     return out
+
+
+def _cycle_mean(t, x):
+    """Time average of x over the whole cycles between its first and last rising crossings of its
+    midrange."""
+    mid = 0.5 * (x.max() + x.min())
+    tc = osc.crossings(t, x, mid, "rise")
+    if tc.size < 2:
+        raise MeasureError("fewer than two whole cycles to average")
+    m = (t >= tc[0]) & (t <= tc[-1])
+    tm, xm = t[m], x[m]
+    area = np.sum(0.5 * (xm[1:] + xm[:-1]) * np.diff(tm))
+    return area / (tm[-1] - tm[0])
 
 
 def _delay(t, a, b, edge):
@@ -110,9 +127,36 @@ def ripple(tab, lim_col="v(xdut.xlim.na)"):
     return out
 
 
+def testmode(tab):
+    """Cycles after TEST falls until every later period is within 30 ppm of the twin's (DR7), and
+    the largest CAO - VCM excursion after each TEST edge beyond the swing before the first."""
+    t = tab["time"]
+    test = tab["v(test)"]
+    mid = 0.5 * (test.max() + test.min())
+    t_up = osc.crossings(t, test - mid, 0.0, "rise")
+    t_dn = osc.crossings(t, test - mid, 0.0, "fall")
+    if t_up.size != 1 or t_dn.size != 1 or t_dn[0] <= t_up[0]:
+        raise MeasureError("TEST must rise once and then fall once")
+    p_twin = 1.0 / osc.frequency(t, tab["v(xt)"], 0.0, "rise", 0.5 / F0, t[-1])
+    tc = osc.crossings(t, tab["v(xm)"], 0.0, "rise")
+    tc = tc[tc > t_dn[0]]
+    per = np.diff(tc)
+    if per.size < 20:
+        raise MeasureError(f"only {per.size} cycles after TEST falls")
+    bad = np.nonzero(np.abs(per / p_twin - 1.0) > 30e-6)[0]
+    if bad.size and bad[-1] >= per.size - 5:
+        raise MeasureError("the period is still off by more than 30 ppm in the run's last 5 cycles")
+    back = 0 if bad.size == 0 else int(bad[-1]) + 1
+    x = np.abs(tab["v(xdut.cao)"] - tab["v(xdut.vcm)"])
+    before = x[(t > t_up[0] - 2.0 / F0) & (t < t_up[0])].max()
+    after = max(x[(t > e) & (t < e + 2.0 / F0)].max() for e in (t_up[0], t_dn[0]))
+    return {"cycles_back": back, "cao_step_mv": 1e3 * (after - before)}
+
+
 BENCHES = {
     "freq": ("freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"], freq),
     "envelope": ("envelope.txt", ["v(xm1)", "v(xm2)", "v(xdut2.cao)", "v(xdut2.vcm)", "v(xdut2.do)"], envelope),
+    "testmode": ("testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"], testmode),
     "ripple": ("ripple.txt", ["v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.na)"], ripple),
 }
 

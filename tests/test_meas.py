@@ -158,10 +158,10 @@ def test_post_freq_known_error(tmp_path, monkeypatch, capsys):
     w = 2 * np.pi * f_osc * t
     xm, xt = 1.5 * np.sin(w), 1.5 * np.sin(2 * np.pi * f_tw * t)
     vcm = np.full_like(t, 0.85)
-    do = vcm - 0.4 * np.cos(w)          # the differentiator's output: -90 deg from velocity
+    do = vcm - 0.003 - 0.4 * np.cos(w)  # the differentiator's output: -90 deg from velocity, 3 mV low
     # LO follows DO's crossings 30 ns later on the rise and 40 ns on the fall, with 2 ns edges
-    tr = osc.crossings(t, do - vcm, 0, "rise")
-    tf = osc.crossings(t, do - vcm, 0, "fall")
+    tr = osc.crossings(t, do - vcm + 0.003, 0, "rise")
+    tf = osc.crossings(t, do - vcm + 0.003, 0, "fall")
     bp = sorted([(x + 30e-9 - 1e-9, 0.0) for x in tr] + [(x + 30e-9 + 1e-9, 1.8) for x in tr]
                 + [(x + 40e-9 - 1e-9, 1.8) for x in tf] + [(x + 40e-9 + 1e-9, 0.0) for x in tf])
     lo = np.interp(t, [b[0] for b in bp], [b[1] for b in bp])
@@ -175,6 +175,7 @@ def test_post_freq_known_error(tmp_path, monkeypatch, capsys):
     assert float(out["twin_err_ppm"]) == pytest.approx(-1.5, abs=0.05)
     assert float(out["lim_delay_rise_ns"]) == pytest.approx(30, abs=2)
     assert float(out["lim_delay_fall_ns"]) == pytest.approx(40, abs=2)
+    assert float(out["do_offset_mv"]) == pytest.approx(-3.0, abs=0.1)
 
 
 def test_post_envelope_known_swing(tmp_path, monkeypatch, capsys):
@@ -204,3 +205,27 @@ def test_post_missing_table_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR")
     assert post.main(["freq"]) == 1
     assert post.main(["nokit"]) == 2
+
+
+def test_post_testmode_cycles_back(tmp_path, monkeypatch, capsys):
+    t = np.arange(0.0, 60 / F0, 20e-9)
+    t_up, t_dn = 10 / F0, 20 / F0
+    # the frequency is 100 ppm high for the first 3 cycles after TEST falls, else f0
+    f = np.where((t > t_dn) & (t < t_dn + 3 / F0), F0 * (1 + 100e-6), F0)
+    ph = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    xm = 1.5 * np.sin(ph)
+    xt = 1.5 * np.sin(2 * np.pi * F0 * t)
+    test = np.where((t > t_up) & (t < t_dn), 1.8, 0.0)
+    vcm = np.full_like(t, 0.85)
+    cao = vcm + 0.38 * np.cos(ph) + np.where((t > t_dn) & (t < t_dn + 1 / F0), 0.05, 0.0)
+    write_table(tmp_path / "testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"],
+                [t, xm, xt, cao, vcm, test])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["testmode"]) == 0
+    out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())}
+    assert out["cycles_back"] in (3, 4)
+    assert out["cao_step_mv"] == pytest.approx(50, abs=3)
+    # TEST that never falls cannot give a figure
+    write_table(tmp_path / "testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"],
+                [t, xm, xt, cao, vcm, np.where(t > t_up, 1.8, 0.0)])
+    assert post.main(["testmode"]) == 1
