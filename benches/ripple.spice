@@ -8,8 +8,8 @@
 * The period is taken between rising CLK crossings of VDD/2 (the clock the counter sees), by
 * meas/post.py ripple: dper_pp_ns (p-p over the 50 rippled cycles), dper_floor_ns (p-p over cycles 2
 * to 10, no ripple), and the p-p residual about each cycle's fit of 7 harmonics (the ripple) at VCM,
-* CAO - VCM, DO - VCM and the limiter's internal node (DR4): rip_vcm_uv, rip_cao_uv, rip_do_uv,
-* rip_lim_mv, each in the rippled cycles, and the same in the clean cycles (…_floor).
+* CAO - VCM, DO - VCM and the limiter's differential input X - Y (DR4): rip_vcm_uv, rip_cao_uv, rip_do_uv,
+* rip_lim_uv, each in the rippled cycles, and the same in the clean cycles (..._floor_uv).
 * Fixed step: trap, 20 ns maximum; the square's edges are breakpoints; reltol 1e-4 from the header.
 .include $ROOT/benches/resonator.spice
 .include $ROOT/spice/viotick.spice
@@ -55,10 +55,10 @@ let xssm = xss*1e-6
 alterparam xrel = $&xssm
 alterparam rip = 0.1
 reset
-save v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.na)
+save v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y)
 tran 20n 1.835m 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.na)
+wrdata ripple.txt v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y)
 .endc
 .end

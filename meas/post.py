@@ -100,7 +100,7 @@ def envelope(tab):
     return out
 
 
-def ripple(tab, lim_col="v(xdut.xlim.na)"):
+def ripple(tab):
     """Period deviation between rising CLK crossings of VDD/2, with and without the square, and the
     ripple left at each node about its cycle's harmonic fit (DR4)."""
     t = tab["time"]
@@ -119,10 +119,11 @@ def ripple(tab, lim_col="v(xdut.xlim.na)"):
            "rip_cycles": p_on.size}
     vcm = tab["v(xdut.vcm)"]
     nodes = (("rip_vcm_uv", vcm, 1e6), ("rip_cao_uv", tab["v(xdut.cao)"] - vcm, 1e6),
-             ("rip_do_uv", tab["v(xdut.do)"] - vcm, 1e6), ("rip_lim_mv", tab[lim_col], 1e3))
+             ("rip_do_uv", tab["v(xdut.do)"] - vcm, 1e6),
+             ("rip_lim_uv", tab["v(xdut.xlim.x)"] - tab["v(xdut.xlim.y)"], 1e6))
     for name, x, scale in nodes:
         out[name] = scale * osc.harmonic_residual_pp(t, x, on).max()
-        out[name.replace("_uv", "_floor_uv").replace("_mv", "_floor_mv")] = \
+        out[name.replace("_uv", "_floor_uv")] = \
             scale * osc.harmonic_residual_pp(t, x, off).max()
     return out
 
@@ -157,7 +158,7 @@ BENCHES = {
     "freq": ("freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"], freq),
     "envelope": ("envelope.txt", ["v(xm1)", "v(xm2)", "v(xdut2.cao)", "v(xdut2.vcm)", "v(xdut2.do)"], envelope),
     "testmode": ("testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"], testmode),
-    "ripple": ("ripple.txt", ["v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.na)"], ripple),
+    "ripple": ("ripple.txt", ["v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"], ripple),
 }
 
 

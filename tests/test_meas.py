@@ -229,3 +229,38 @@ def test_post_testmode_cycles_back(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"],
                 [t, xm, xt, cao, vcm, np.where(t > t_up, 1.8, 0.0)])
     assert post.main(["testmode"]) == 1
+
+
+def test_post_ripple_known_deviation(tmp_path, monkeypatch, capsys):
+    t = np.arange(0.0, 61 / F0, 10e-9)
+    t_rip = 10 / F0
+    # CLK periods: T0 before the ripple, then T0 + 20 ns and T0 - 20 ns alternately: p-p 40 ns
+    T0 = 1 / F0
+    edges = [0.3 * T0]
+    while edges[-1] < t[-1]:
+        k = len(edges)
+        dt = T0 if edges[-1] < t_rip else T0 + (20e-9 if k % 2 else -20e-9)
+        edges.append(edges[-1] + dt)
+    edges = np.array(edges)
+    ph = np.interp(t, edges, np.arange(edges.size))
+    clk = 0.9 + 0.9 * np.sin(2 * np.pi * ph)
+    rip = np.where(t > t_rip, 200e-6 * np.sign(np.sin(2 * np.pi * 1e6 * t)), 0.0)
+    w = 2 * np.pi * F0 * t
+    vcm = 0.85 + 0.1 * rip
+    cao = vcm + 0.38 * np.cos(w) + rip
+    do = vcm + 0.3 * np.sin(w) + 10 * rip
+    x = 0.85 + 0.3 * np.sin(w) + 10 * rip
+    write_table(tmp_path / "ripple.txt",
+                ["v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"],
+                [t, clk, np.full_like(t, 1.8), vcm, cao, do, x, np.full_like(t, 0.85)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ripple"]) == 0
+    out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())}
+    assert out["dper_pp_ns"] == pytest.approx(40, abs=1)
+    assert out["dper_floor_ns"] < 1
+    # a cycle holds a non-integer number of the square's periods, so the fit takes up part of it
+    assert out["rip_vcm_uv"] == pytest.approx(40, rel=0.2)
+    assert out["rip_cao_uv"] == pytest.approx(400, rel=0.2)
+    assert out["rip_do_uv"] == pytest.approx(4000, rel=0.2)
+    assert out["rip_lim_uv"] == pytest.approx(4000 + 40, rel=0.2)
+    assert out["rip_cao_floor_uv"] < 1
