@@ -55,10 +55,10 @@ let xssm = xss*1e-6
 alterparam xrel = $&xssm
 alterparam rip = 0.1
 reset
-save v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y)
+save v(xm) v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y)
 tran 20n 1.835m 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y)
+wrdata ripple.txt v(xm) v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y)
 .endc
 .end

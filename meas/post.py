@@ -117,14 +117,18 @@ def ripple(tab):
     out = {"dper_pp_ns": 1e9 * (p_on.max() - p_on.min()),
            "dper_floor_ns": 1e9 * (p_off.max() - p_off.min()),
            "rip_cycles": p_on.size}
+    # each node's fit runs over the displacement's cycles: the resonator passes none of the ripple,
+    # so their boundaries do not jitter with it as CLK's do
+    xc = osc.crossings(t, tab["v(xm)"], 0.0, "rise")
+    x_on, x_off = xc[xc > t_rip], xc[(xc > 1.5 / F0) & (xc < t_rip)]
     vcm = tab["v(xdut.vcm)"]
     nodes = (("rip_vcm_uv", vcm, 1e6), ("rip_cao_uv", tab["v(xdut.cao)"] - vcm, 1e6),
              ("rip_do_uv", tab["v(xdut.do)"] - vcm, 1e6),
              ("rip_lim_uv", tab["v(xdut.xlim.x)"] - tab["v(xdut.xlim.y)"], 1e6))
     for name, x, scale in nodes:
-        out[name] = scale * osc.harmonic_residual_pp(t, x, on).max()
+        out[name] = scale * osc.harmonic_residual_pp(t, x, x_on).max()
         out[name.replace("_uv", "_floor_uv")] = \
-            scale * osc.harmonic_residual_pp(t, x, off).max()
+            scale * osc.harmonic_residual_pp(t, x, x_off).max()
     return out
 
 
@@ -158,7 +162,7 @@ BENCHES = {
     "freq": ("freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"], freq),
     "envelope": ("envelope.txt", ["v(xm1)", "v(xm2)", "v(xdut2.cao)", "v(xdut2.vcm)", "v(xdut2.do)"], envelope),
     "testmode": ("testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"], testmode),
-    "ripple": ("ripple.txt", ["v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"], ripple),
+    "ripple": ("ripple.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"], ripple),
 }
 
 

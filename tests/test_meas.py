@@ -251,8 +251,8 @@ def test_post_ripple_known_deviation(tmp_path, monkeypatch, capsys):
     do = vcm + 0.3 * np.sin(w) + 10 * rip
     x = 0.85 + 0.3 * np.sin(w) + 10 * rip
     write_table(tmp_path / "ripple.txt",
-                ["v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"],
-                [t, clk, np.full_like(t, 1.8), vcm, cao, do, x, np.full_like(t, 0.85)])
+                ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"],
+                [t, 1.4 * np.sin(w), clk, np.full_like(t, 1.8), vcm, cao, do, x, np.full_like(t, 0.85)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["ripple"]) == 0
     out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())}
