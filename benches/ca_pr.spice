@@ -7,6 +7,7 @@
 * nonzero step, and the slope dv/dI across v = 0 (the small-signal value about the operating
 * point). Printed: rpr_min_gohm and rpr_max_gohm over the sweep, rpr0_gohm (at 0) and
 * rpr_pos_gohm, rpr_neg_gohm at +0.55 and -0.55 V.
+.include $ROOT/spice/vt_ca.spice
 VDD vdd 0 {vdd}
 IIB ib 0 1u
 VVCM vcm 0 {0.47*vdd}

@@ -19,6 +19,9 @@ XRES1 act1 sense1 rot xm1 vt_resonator x0=1.0e-6
 XRES2 act2 sense2 rot xm2 vt_resonator x0=2.0e-6
 XDUT1 vdd1 0 sense1 act1 tone test clk1 viotick
 XDUT2 vdd2 0 sense2 act2 tone test clk2 viotick
+* a first guess for VCM's slow filter nodes: without it the operating point can fall back to a
+* transient one that leaves VCM and the charge amplifiers unsettled
+.nodeset v(xdut1.vcm)={0.47*vdd} v(xdut2.vcm)={0.47*vdd}
 VTST tst 0 0
 RTST tst test 1k
 VTON ton 0 {0.47*vdd}

@@ -11,6 +11,8 @@
 * TONE parked at VCM through the tester's 1 kOhm, IB sunk by 1 uA.
 * Printed: ugf_hz (|T| = 1), pm_deg (180 + phase of T there), t_f0_db (loop gain at f0),
 * gbw_hz (the OTA's open-loop gain-bandwidth, |A| x f at 1 MHz, A = -v(oo)/v(inn) in run 1).
+* the block is instanced by its halves, so its file is included here
+.include $ROOT/spice/vt_ca.spice
 VDD vdd 0 {vdd}
 IIB ib 0 1u
 VVCM vcmsrc 0 {0.47*vdd}

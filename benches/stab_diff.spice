@@ -8,6 +8,8 @@
 * on the network side (about 20 fF against C1's 3 pF).
 * Driven by the real charge amplifier (vt_ca with its sense electrode, TEST low) and loaded by the
 * real limiter, with the top level's wire loads; bias currents from 1 uA bench sinks.
+* the block is instanced by its halves, so its file is included here
+.include $ROOT/spice/vt_diff.spice
 VDD vdd 0 {vdd}
 VVCM vcmsrc 0 {0.47*vdd}
 RVCM vcmsrc vcm 100k

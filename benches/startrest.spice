@@ -13,6 +13,9 @@ RSUP vsup vdd 1
 VROT rot 0 5
 XRES act sense rot xm vt_resonator x0=1e-9
 XDUT vdd 0 sense act tone test clk viotick
+* a first guess for VCM's slow filter node: without it the operating point can fall back to a
+* transient one that leaves VCM and the charge amplifier unsettled
+.nodeset v(xdut.vcm)={0.47*vdd}
 VTST tst 0 0
 RTST tst test 1k
 VTON ton 0 {0.47*vdd}

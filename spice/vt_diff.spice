@@ -27,10 +27,12 @@ XCB   IB   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * about 0.2 pF from the bias line to VDD: keeps VDD ripple from modulating the mirrors
 XMT   TAIL IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 * tail 2 uA (2x the diode); weak inversion keeps its vds_sat near 0.1 V at ss_cold, 1.62 V
-XM1A  D1A  INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-XM1B  D1B  INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XM1A  D1A  INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XM1B  D1B  INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 * input pair, 1 uA each (INN on the mirror's diode side: inverting), W/L = 32: weak inversion, gm about 27 uS; lvt leaves VCM <= 0.85 V of headroom.
-* Bodies at VDD (own well tied to VDD): VSS-referenced signals stay off the well.
+* Bodies on TAIL (the pair's own well, tied to its common source): a well on VDD couples the supply
+* into INP through the gate-to-body capacitance (1.3 % of VDD's 1 MHz ripple on INP, 23 times that
+* at DO through the noise gain); on TAIL the well follows the input common mode.
 XM3A  D1A  D1A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM3B  D1B  D1A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * mirror load, 1 uA; short L keeps the node D1B light so the second pole sits near 10 MHz

@@ -35,10 +35,12 @@ XPX1  X    X   NPX NPX sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XPX2  VCM  VCM NPX NPX sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPY1  Y    Y   NPY NPY sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPY2  VCM  VCM NPY NPY sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- stage 1: 1 uA tail; pair W/L 4/1 in weak inversion (gm ~14 uS), L = 1 for offset
+* ---- stage 1: 1 uA tail; pair W/L 4/1 in weak inversion (gm ~14 uS), L = 1 for offset; the pair's
+* well on its common source S1, not VDD: X and Y are held only by pseudo-resistors, and a well on VDD
+* couples the supply's ripple onto them through the gate-to-body capacitance
 XT1   S1   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1X  A1X  X   S1  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP1Y  A1Y  Y   S1  VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1X  A1X  X   S1  S1  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1Y  A1Y  Y   S1  S1  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * load: diode 1/0.5 with a cross-coupled 0.65/0.5 (ratio 0.65 < 1: no latch at any corner);
 * L = 0.5 keeps the nodes light (each stage's lag at f0 ~0.06 deg)
 XD1X  A1X  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
