@@ -4,7 +4,7 @@
 *   run 1 and 2: releases at 1.0 and 2.0 um, 20 cycles each, no ripple; the envelope slopes over
 *                cycles 3 to 18 give x_ss where their line crosses zero (as in the envelope bench);
 *   run 3:       release at that x_ss; 10 cycles without ripple (the floor), then 50 cycles with the
-*                square (it starts at 10 cycles, centred on VDD: VDD +- 50 mV).
+*                square (it starts at 10 cycles, centred on VDD: VDD +- 50 mV, 5 ns edges).
 * The period is taken between rising CLK crossings of VDD/2 (the clock the counter sees), by
 * meas/post.py ripple: dper_pp_ns (p-p over the 50 rippled cycles), dper_floor_ns (p-p over cycles 2
 * to 10, no ripple), and the p-p residual about each cycle's fit of 7 harmonics (the ripple) at VCM,
@@ -18,7 +18,10 @@
 .param f0 = 32768
 
 VSUP vsup 0 {vdd}
-VRIP vsup vsr PULSE({-rip/2} {rip/2} {10/f0} 5n 5n 495n 1u)
+* the square, +-rip/2 about VDD, starts from VDD itself (two pulse trains in series), so the
+* supply's mean does not step when the ripple begins
+VRIPA vsup vsa PULSE(0 {rip/2} {10/f0} 5n 5n 495n 1u)
+VRIPB vsa vsr PULSE(0 {-rip/2} {10/f0+500n} 5n 5n 495n 1u)
 RSUP vsr vdd 1
 VROT rot 0 5
 XRES act sense rot xm vt_resonator x0={xrel}

@@ -34,11 +34,10 @@ def startup(run_dir, out):
 
 
 def envelope(run_dir, out):
-    tab = osc.read_table(os.path.join(run_dir, "envelope.txt"), ["v(xm1)", "v(xm2)"])
-    t = tab["time"]
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for col, lab in (("v(xm1)", "released at 1.0 um"), ("v(xm2)", "released at 2.0 um")):
-        mids, pk = osc.cycle_peaks(t, tab[col])
+    for fname, lab in (("envelope1.txt", "released at 1.0 um"), ("envelope2.txt", "released at 2.0 um")):
+        tab = osc.read_table(os.path.join(run_dir, fname), ["v(xm)"])
+        mids, pk = osc.cycle_peaks(tab["time"], tab["v(xm)"])
         ax.plot(mids * F0, pk, lw=1.5, label=lab)
     ax.set_xlabel("cycles after release")
     ax.set_ylabel("envelope (um)")

@@ -81,20 +81,21 @@ def _delay(t, a, b, edge):
     return float(np.mean(d))
 
 
-def envelope(tab):
+def envelope(tabs):
     """Envelope change of each release over 100 cycles, the steady swing, CAO and DO extremes.
     x_ss: the linear fit's slope is the envelope's rate at the middle of the run, where the
     envelope is near its mean peak, so each release gives one point (A, dA/dn) of the line
     dA/dn = (pi/Q)(x_ss - A)."""
-    t = tab["time"]
     out = {}
     fits = []
-    for col, name in (("v(xm1)", "dx_1um_nm"), ("v(xm2)", "dx_2um_nm")):
-        s, a, n = osc.envelope_slope(t, tab[col], t_from=2.0 / F0)
-        out[name] = 1000.0 * osc.envelope_change(t, tab[col], 100, F0, t_from=2.0 / F0)
+    for tab, name in zip(tabs, ("dx_1um_nm", "dx_2um_nm")):
+        t, x = tab["time"], tab["v(xm)"]
+        s, a, n = osc.envelope_slope(t, x, t_from=2.0 / F0)
+        out[name] = 1000.0 * osc.envelope_change(t, x, 100, F0, t_from=2.0 / F0)
         fits.append((a, s))
     out["xss_um"] = osc.steady_swing(fits[0][0], fits[0][1], fits[1][0], fits[1][1])
-    cao, vcm, do = tab["v(xdut2.cao)"], tab["v(xdut2.vcm)"], tab["v(xdut2.do)"]
+    tab = tabs[1]
+    cao, vcm, do = tab["v(xdut.cao)"], tab["v(xdut.vcm)"], tab["v(xdut.do)"]
     out.update(cao_min_v=cao.min(), cao_max_v=cao.max(), caovcm_min_v=(cao - vcm).min(),
                caovcm_max_v=(cao - vcm).max(), do_min_v=do.min(), do_max_v=do.max())
     return out
@@ -160,7 +161,8 @@ def testmode(tab):
 
 BENCHES = {
     "freq": ("freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"], freq),
-    "envelope": ("envelope.txt", ["v(xm1)", "v(xm2)", "v(xdut2.cao)", "v(xdut2.vcm)", "v(xdut2.do)"], envelope),
+    "envelope": (("envelope1.txt", "envelope2.txt"),
+                 (["v(xm)"], ["v(xm)", "v(xdut.cao)", "v(xdut.vcm)", "v(xdut.do)"]), envelope),
     "testmode": ("testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"], testmode),
     "ripple": ("ripple.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"], ripple),
 }
@@ -172,7 +174,10 @@ def main(argv):
         return 2
     fname, cols, fn = BENCHES[argv[0]]
     try:
-        figures = fn(_table(fname, cols))
+        if isinstance(fname, tuple):
+            figures = fn([_table(f, c) for f, c in zip(fname, cols)])
+        else:
+            figures = fn(_table(fname, cols))
         for k, v in figures.items():
             if not np.isfinite(v):
                 raise MeasureError(f"{k} is not finite")

@@ -186,8 +186,9 @@ def test_post_envelope_known_swing(tmp_path, monkeypatch, capsys):
     a2 = 1.4 + 0.6 * np.exp(-np.pi * n / q)
     s = np.sin(2 * np.pi * F0 * t)
     cao = 0.85 + 0.255 * a2 * np.cos(2 * np.pi * F0 * t)
-    write_table(tmp_path / "envelope.txt", ["v(xm1)", "v(xm2)", "v(xdut2.cao)", "v(xdut2.vcm)", "v(xdut2.do)"],
-                [t, a1 * s, a2 * s, cao, np.full_like(t, 0.85), cao])
+    write_table(tmp_path / "envelope1.txt", ["v(xm)"], [t, a1 * s])
+    write_table(tmp_path / "envelope2.txt", ["v(xm)", "v(xdut.cao)", "v(xdut.vcm)", "v(xdut.do)"],
+                [t, a2 * s, cao, np.full_like(t, 0.85), cao])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["envelope"]) == 0
     out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())}
