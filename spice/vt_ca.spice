@@ -11,6 +11,8 @@
 *        block sinks ~1 uA out of it).
 * Currents: 1 uA diode + 2 uA tail + 4 uA second stage + ~0.1 uA pseudo-resistor bias by ratio;
 *        6.1 uA measured at tt (budget 8 uA); the TEST logic draws leakage only.
+* Supply rejection: the TEST drivers and the switches' wells run from a quiet local rail VQ (VDD
+*        through an RC), and the OTA's current-source gates from a filtered line PG (see below).
 * Split into vt_ca_ota (amplifier) and vt_ca_net (feedback, switches, pseudo-resistor) so that
 * benches/stab_ca.spice can break the loop between them; vt_ca is exactly these two instances.
 
@@ -27,7 +29,7 @@ XMB   IB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd
 * bias diode, 1 uA in; L = 2 for mirror accuracy; lvt keeps IB at 0.6 V or more at ss_cold
 XCB   IB   VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ~0.2 pF from the bias line to VDD: VDD ripple moves the PMOS gates with their sources
-XMT   TAIL IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT   TAIL PG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail 2 uA (2x the diode); weak inversion keeps its vds_sat near 0.1 V at ss_cold, 1.62 V
 XM1A  D1A  INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1B  D1B  INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -41,9 +43,15 @@ XM3B  D1B  D1A  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XM5   OUT  D1B  VSS  VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * second stage: 4x the load's W/L for 4 uA at the load's current density (no systematic
 * offset); gm ~120 uS against the differentiator's 39.8 kOhm + 3 pF load
-XM6   OUT  IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM6   OUT  PG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * second-stage current source, 4 uA (4x the diode); CAO reaches VDD - 0.15 V
 XCC   D1B  OUT  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRPG  IB   PG   VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
+XCPG  PG   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* the tail's and second stage's gate line PG: IB through ~0.9 MOhm, 1 pF to VDD (corner 170 kHz).
+* The IB pin tracks VDD only as well as its wire and sink capacitance to VSS allow against the
+* diode's gm (11 % at 10 MHz for 45 fF); filtered, PG holds Vsg through the supply's 5 ns edges
+* (CAO's supply transfer at 10 MHz from 52 to 13 mV/V)
 * Miller capacitor ~0.14 pF: GBW 14 to 22 MHz over corners (>= 8 MHz); the feedback loop
 * (beta = CF/(CF + CT + sense + wire) ~ 0.2) crosses at 2.7 to 3.9 MHz with PM > 80 deg, and its
 * gain at f0 is ~40 dB: lag at f0 ~ 0.6 deg
@@ -59,28 +67,37 @@ XCT   CTP  INN  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * both capacitors' parasitic plate capacitance hangs on driven nodes, not on INN's ratio
 XPR   VDD  VSS  IB   VCM  INN  CAO  vt_ca_pr
 * tracking pseudo-resistor across CF
-* ---- TEST drivers: TB = not TEST, TI = TEST buffered (the pin drives one small gate)
+* ---- quiet rail VQ for the TEST drivers and the switches' wells: VDD through ~0.9 MOhm and
+* ~10 pF to VSS (corner ~17 kHz).  A gate or well at VDD couples the supply's ripple into INN:
+* 2 fF of an on NMOS switch's gate at VDD is 1 % of CF, 10 mV at CAO per volt on VDD.  Only
+* leakage flows from VQ, and a TEST edge draws a few fF's charge.
+XRQ   VDD  VQ   VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
+XCQ1  VSS  VQ   VSS  VSS  sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCQ2  VSS  VQ   VSS  VSS  sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCQ3  VSS  VQ   VSS  VSS  sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* three 20 x 20 um NMOS gates, ~3.4 pF each in inversion
+* ---- TEST drivers on VQ: TB = not TEST, TI = TEST buffered (the pin drives one small gate)
 XI1N  TB   TEST VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI1P  TB   TEST VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI1P  TB   TEST VQ   VQ   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI2N  TI   TB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI2P  TI   TB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI2P  TI   TB   VQ   VQ   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * minimum inverters: they drive a few fF of switch gates; 2:1 P:N for a mid-rail trip point
 * ---- S1: SENSE -> INN, on when TEST = 0
 XS1N  SENSE TB  INN  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1P  SENSE TI  INN  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1P  SENSE TI  INN  VQ   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ~10 kOhm at VCM: its pole with the 0.35 pF electrode is > 40 MHz, clear of the loop's
 * crossover; equal junctions to VSS and VDD at INN ~ VDD/2 cancel their gmin currents (DR6)
 * ---- S3: SENSE -> VCM, on when TEST = 1 (parks the electrode, DR7)
 XS3N  SENSE TI  VCM  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3P  SENSE TB  VCM  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3P  SENSE TB  VCM  VQ   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum: only holds DC; its ~30 kOhm is far below 1/(w0 0.35 pF) = 14 MOhm
 * ---- S2: CTP -> VCM, on when TEST = 0
 XS2N  CTP  TB   VCM  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2P  CTP  TI   VCM  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2P  CTP  TI   VCM  VQ   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CT then loads INN like a grounded cap; ~10 kOhm keeps its pole with CT above 50 MHz
 * ---- S4: CTP -> TONE, on when TEST = 1
 XS4N  CTP  TI   TONE VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4P  CTP  TB   TONE VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4P  CTP  TB   TONE VQ   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ~10 kOhm in series with CT: 0.02 deg and 1e-5 of gain at f0 (1/(w0 CT) = 24 MOhm)
 .ends vt_ca_net
 

@@ -25,7 +25,7 @@ XMB   IB   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 * L = 2 for mirror accuracy and output resistance; lvt keeps the IB pin at 0.6 V or more at ss_cold
 XCB   IB   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * about 0.2 pF from the bias line to VDD: keeps VDD ripple from modulating the mirrors
-XMT   TAIL IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMT   TAIL PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 * tail 2 uA (2x the diode); weak inversion keeps its vds_sat near 0.1 V at ss_cold, 1.62 V
 XM1A  D1A  INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 XM1B  D1B  INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
@@ -38,10 +38,15 @@ XM3B  D1B  D1A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * mirror load, 1 uA; short L keeps the node D1B light so the second pole sits near 10 MHz
 XM5   OUT  D1B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 * second stage: 3x the load's W/L for 3 uA at the load's current density (no systematic offset)
-XM6   OUT  IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+XM6   OUT  PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 * second-stage source, 3 uA (3x the diode); DO reaches VDD - 0.2 V
 XCC   D1B  OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Miller capacitor 0.1 pF: GBW = gm1/(2 pi Cc) about 40 MHz (>= 30 MHz target)
+XRPG  IB   PG   VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XCPG  PG   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* the tail's and second stage's gate line PG: IB through ~0.9 MOhm, 1 pF to VDD (corner 170 kHz).
+* The IB pin's own tracking of VDD is limited by its wire and sink capacitance to VSS against the
+* diode's gm (11 % at 10 MHz for 45 fF); filtered, the lines hold Vsg through the supply's edges
 .ends vt_diff_ota
 
 * ---------------------------------------------------------------------------------------------

@@ -1,0 +1,114 @@
+# Viotick
+
+Viotick is a 32.768 kHz sustaining circuit for a MEMS resonator, in SKY130 (sky130A, 1.8 V
+devices). It is the sleep and housekeeping clock of an optical-link transceiver. It runs on one
+1.62 to 1.98 V supply beside switching SerDes logic, at -40 to 85 C, untrimmed. It holds its
+frequency within 30 ppm of the resonator's own f0 and sets a proof-mass swing of 1.0 to 2.0 um.
+
+The circuits are hand-written SPICE, one leaf block to a file in spice/. The benches are plain
+ngspice decks in benches/. The measurement code is Python in meas/, with pytest tests in tests/.
+The sign-off configuration is signoff/. The design is first-cut transistors (schematic, with
+estimated wire loads). No block is drawn yet.
+
+## Block diagram
+
+```
+          rotor 5 V (bench)
+   +--------------------------------------------------------------------------------+
+   |  MEMS resonator: Rm (31.7 MOhm at 27 C, Q = 2000), Lm 307.6 kH, Cm 76.7 aF       |
+   |  sense electrode 0.3 pF                                 actuation electrode 0.3 pF|
+   +----+--------------------------------------------------------------------+-------+
+        | SENSE                                                               ^ ACT
+   +----v-----------------------------+                                       |
+   | vt_ca: charge amplifier           |   TONE, TEST (tester)                 |
+   |  two-stage Miller OTA, PMOS lvt    |<--- CT 200 fF, TEST gates             |
+   |  CF 200 fF MIM || tracking         |                                       |
+   |  pseudo-resistor (2.5-46 GOhm)     |                                 +-----+------+
+   +----+------------------------------+                                 | vt_buf:     |
+        | CAO = VCM - Q/CF   (+90 deg from the motional current)         | PMOS source |
+   +----v------------------------------+                                 | follower    |
+   | vt_diff: inverting differentiator  |                                 +-----^------+
+   |  R1 C1 pole at 26 f0 (stable),     |                                       | DG
+   |  R2 in 8 segments, its lag         |                                 +-----+------+
+   |  cancelled at f0 by a MIM fraction |                                 | vt_degain: |
+   |  a = 1/33 of CAO on the + input    |                                 | res_high_po|
+   +----+------------------------------+                                 | LO x 0.43  |
+        | DO   (-90 deg)                                                 +-----^------+
+   +----v------------------------------+                                       | LO
+   | vt_lim: AC-coupled, self-biased    |---------------------------------------+
+   |  limiter, 4 differential stages    |---> CLK (self-test counter, not built yet)
+   +------------------------------------+
+   vt_bias: beta multiplier with start-up, 1 uA sinks to each block's IB, VCM = 0.47 VDD through
+   two RC poles
+```
+
+The loop closes in phase: +90 deg in the charge amplifier, -90 deg in the differentiator, and
+no phase in the limiter, divider and follower. The limiter makes ACT a square of p-p
+G_ACT x VDD, with G_ACT = 0.41. That sets the steady swing x_ss = (Q eta / k)(2/pi) V_pp(ACT).
+
+**The technique: an exact, supply-immune 90 degrees.** A differentiator that is stable lags at f0.
+Its R1 C1 pole sits near 26 f0, where its feedback loop has 56 deg of margin, and that costs
+2.2 deg at f0. vt_diff cancels this lag at f0 with no trim. It feeds the OTA's + input with
+VCM + a (CAO - VCM), where a = G_DIF w0 R1 C1 comes from a ratio of MIM capacitors. So the chain
+keeps its 360 degrees over process and temperature, and only about half the cancelled lag returns
+at the R and C corners. The signal path is VSS-referenced by construction: PMOS input pairs in
+wells on their own common source, NMOS second stages, bias lines decoupled to their own rail, and
+VCM filtered to VSS. The architecture's section 5 explains the technique; docs/design-notes.md
+records where the design departs from the plan.
+
+## Results
+
+Every figure below comes from the sign-off run `signoff run signoff/viotick.toml` on the transistor
+schematics with estimated wire loads (netlist kind: schematic). Date and commit are given below
+the table. The worst corner is given where the row runs at several. The limits are the
+specification's.
+
+RESULTS-TABLE
+
+## Using it
+
+    make demo     the oscillator at tt: frequency error, swing, power, and a start-up plot
+                  (build/demo/startup.png)
+    make check    the tests, then the whole sign-off: this is CI's test command
+    make test     the measurement code's and the bench resonator's tests (pytest)
+    make sim B=freq C=ss_hot   one bench at one corner while designing
+    make review   the design review's extra runs (runs/review.toml), outside CI
+
+`.ci/run` installs numpy, scipy, pytest and matplotlib. It prints the open items in
+signoff/pending, then runs `make check`.
+
+## Sign-off
+
+The project needs `signoff`, the tested sign-off command, on the PATH, and ngspice (45). The
+command's last line is its verdict:
+
+- **SIGNOFF PASS**: only this is signed off.
+- **SIGNOFF OPEN**: everything that failed stands in signoff/pending.
+- **SIGNOFF FAIL**: something that failed is not on the pending list.
+
+signoff/pending lists every row not met yet, with its best figure and reason. It also lists every
+part of the specification not built yet: the Verilog-A model, the self-test counter with its
+benches and flow, the drawn charge amplifier, and their faults.
+
+CI-TIMES
+
+## Files
+
+| path | what |
+|---|---|
+| spice/vt_bias.spice, vt_ca.spice, vt_diff.spice, vt_lim.spice, vt_degain.spice, vt_buf.spice | the leaf blocks |
+| spice/viotick.spice | the top level, with estimated wire loads |
+| benches/resonator.spice | the bench resonator and its twin, for the frequency reference |
+| benches/*.spice | one deck for each locked bench, plus the review decks |
+| meas/osc.py, meas/post.py, meas/plots.py | measurements on the benches' waveform tables, and plots |
+| tests/ | pytest tests of the measurement code and the twin resonator; tests/faults/ holds the planted faults |
+| signoff/ | the locked limits (copied unchanged), the configuration, the pending list |
+| runs/ | the review configuration and its recorded results |
+| docs/design-notes.md, docs/review.md | departures from the plan and design failures; the review table |
+
+## References
+
+- "Harmonic Oscillator Design", an exercise on a MEMS charge-amplifier oscillator (Politecnico di
+  Milano, 2023): the chain's sizing equations.
+- "MEMS-Based Oscillators", M.Sc. thesis, Ain Shams University, 2011: sustaining amplifiers,
+  limiting stages, trimming across corners.
