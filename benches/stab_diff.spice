@@ -26,6 +26,9 @@ CWCAO cao 0 40f
 XA vdd 0 inp inng do ib2 vt_diff_ota
 XN cao vcm inp inn do 0 vt_diff_net
 LBRK inn inng 1g
+* first guesses at the loop's DC levels: without them ngspice's operating point at ff_hot fell
+* back to a transient one and the measure found no crossing
+.nodeset v(cao)={0.47*vdd} v(do)={0.47*vdd} v(inn)={0.47*vdd} v(inng)={0.47*vdd} v(inp)={0.47*vdd}
 CINJ inj inng 1
 VINJ inj 0 dc 0 ac 1
 CWDO do 0 30f
