@@ -24,10 +24,11 @@ demo:
 	$(PYTHON) -m meas.plots startup build/demo/spec/startup/tt build/demo/startup.png
 	@echo "start-up plot: build/demo/startup.png"
 
-# the datasheet's plots, from the demo's runs (make demo first)
+# the README's plots, from a sign-off run's tt benches (make check first, or RUN=build/demo)
+RUN ?= build/signoff/viotick
 plots:
-	$(PYTHON) -m meas.plots startup build/demo/spec/startup/tt docs/img/startup_tt.png
-	$(PYTHON) -m meas.plots envelope build/demo/spec/envelope/tt docs/img/envelope_tt.png
+	$(PYTHON) -m meas.plots startup $(RUN)/spec/startup/tt docs/img/startup_tt.png
+	$(PYTHON) -m meas.plots envelope $(RUN)/spec/envelope/tt docs/img/envelope_tt.png
 
 review:
 	bash runs/review.sh

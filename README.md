@@ -63,7 +63,40 @@ schematics with estimated wire loads (netlist kind: schematic). Date and commit 
 the table. The worst corner is given where the row runs at several. The limits are the
 specification's.
 
-RESULTS-TABLE
+| row (limit) | bench | tt | worst corner | met |
+|---|---|---|---|---|
+| loop gain at f0, Rm 34.6 MOhm (>= 20 dB) | loopgain | 70.2 dB | 55.7 dB (ss_cold) | yes |
+| loop phase at f0 (within +-3 deg of 360) | loopgain | -0.97 deg | -2.65 deg (ss_cold) | yes |
+| frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | -5.8 ppm | -11.2 ppm (ss_cold) | yes |
+| envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +58.3 nm | +24.0 nm (ss_hot) | yes |
+| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -87.4 nm | -32.3 nm (ff_cold) | yes |
+| start-up 0.2 -> 0.45 um (<= 300 cycles) | startup | 148 cycles | 177 cycles (ss_hot) | yes |
+| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 280 ns | 30.6 us (ff_hot) | **no** (signoff/pending) |
+| TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08) | testgain | 0.984 to 0.987 | 0.970 (ff_hot) | yes |
+| power at 1.8 V, 27 C (<= 60 uW) | power | 50.7 uW | (tt only) | yes |
+| steady swing x_ss, typical (1.0 to 2.0 um) | envelope | 1.40 um | (tt only) | yes |
+| steady swing x_ss (1.0 to 2.0 um) | envelope | 1.40 um | 1.15 um (ss_hot), 1.75 um (ff_cold) | yes |
+| CA phase margin (>= 45 deg) | stab_ca | 79.4 deg | 78.9 deg (ff_cold) | yes |
+| differentiator phase margin (>= 45 deg) | stab_diff | 55.4 deg | 54.7 deg (ff_hot) | yes |
+| bias start-up after the ramp, 10 us and 1 ms ramps (<= 100 us) | biasup | 0 us | 0 us | yes |
+| model agreement, logic bench, reset, routed counter | (not built) | | | open (signoff/pending) |
+
+Beside the rows (same runs, schematic): twin resonator -1.43 ppm against the analytic f0 at every
+corner; limiter delay 44 to 61 ns (target 50 ns); ACT 10-90 % edges 50 to 113 ns (target 100 ns,
+missed at ss_cold rising); CAO - VCM within -0.566 to +0.565 V during the 2.0 um release.
+
+Run: `signoff run signoff/viotick.toml` of 2026-12-22, at the commit that added this table,
+verdict SIGNOFF OPEN (the ripple row and the unbuilt parts stand in signoff/pending). The
+diff_stability figures come from the same commit's `signoff sim signoff/viotick.toml stab_diff`
+after its nodeset fix. CI's own run repeats them.
+
+![Start-up at tt](docs/img/startup_tt.png)
+
+![Envelopes at tt](docs/img/envelope_tt.png)
+
+The two plots are drawn by `make plots` (meas/plots.py) from the same sign-off run's startup and
+envelope benches at tt: transistors, schematic. The start-up bench stops when the displacement
+first reaches 0.45 um.
 
 ## Using it
 

@@ -120,5 +120,8 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
     29 ns against a 99 ns rise. Fix: 0.2 pF on the gate.
   - vt_lim: the input pseudo-resistors at L = 20 put 0.3 mV of DO onto VCM through their gate
     capacitance. Fix: L = 4, for 80 uV.
-  - vt_lim block benches: the operating point at tt failed without `rshunt`. The chip benches
-    converge with a nodeset on VCM.
+  - vt_lim block benches: the operating point at tt failed without `.option rshunt=1e15`, so
+    both block decks carry it (they hold no resonator). Even so, lim_ac at tt read a gain of 7
+    once in a review run, from a wrong operating point. After the input pair's well moved to its
+    common source, it reads 13104 at tt and converges at all five corners (runs/review-results.md).
+    The chip benches carry a nodeset on VCM instead of rshunt.
