@@ -47,28 +47,58 @@ XD1X  A1X  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XD1Y  A1Y  A1Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK1X  A1X  A1Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XK1Y  A1Y  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-* ---- stages 2 to 4: 0.5 uA tails; pair 2/0.5 (light nodes, ~12 fF); same load ratio
+* ---- stages 2 to 4: 0.5 uA tails; pair 2/0.5 (light nodes, ~12 fF); same load ratio.  Each is
+* AC-coupled from the stage before (see the coupling block below) and its pair's well is on its
+* common source: a stage's offset then reaches only the next stage, never the third (with every
+* stage DC-coupled, 2 to 20 mV of mismatch offset in one stage railed the next two, and from rest
+* the limiter's gain fell from ~13000 to ~0.001 in most mismatch samples)
 XT2   S2   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2X  A2X  A1X S2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2Y  A2Y  A1Y S2  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2X  A2X  B1X S2  S2  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2Y  A2Y  B1Y S2  S2  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2X  A2X  A2X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XD2Y  A2Y  A2Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XK2X  A2X  A2Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK2Y  A2Y  A2X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT3   S3   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3X  A3X  A2X S3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3Y  A3Y  A2Y S3  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3X  A3X  B2X S3  S3  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3Y  A3Y  B2Y S3  S3  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD3X  A3X  A3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XD3Y  A3Y  A3Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XK3X  A3X  A3Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK3Y  A3Y  A3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT4   S4   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4X  A4X  A3X S4  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4Y  A4Y  A3Y S4  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4X  A4X  B3X S4  S4  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4Y  A4Y  B3Y S4  S4  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD4X  A4X  A4X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XD4Y  A4Y  A4Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XK4X  A4X  A4Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK4Y  A4Y  A4X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- interstage coupling: AkX, AkY -> 0.1 pF MIM -> BkX, BkY (k = 1 to 3); each B node is held
+* at VBL by a pseudo-resistor (two small diode PMOS back to back, well on their middle node;
+* tens of GOhm near 0 V: the coupling's corner ~10 Hz adds ~0.05 deg of lead at f0).  0.1 pF
+* against ~15 fF on a B node passes 0.87 of the signal.  VBL is VCM through one more
+* pseudo-resistor, held by 1 pF to VSS, so the stages' large swings kick this local node, not VCM.
+XCL1X A1X  B1X sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCL1Y A1Y  B1Y sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCL2X A2X  B2X sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCL2Y A2Y  B2Y sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCL3X A3X  B3X sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCL3Y A3Y  B3Y sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XQ1XA B1X  B1X Q1X Q1X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ1XB VBL  VBL Q1X Q1X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ1YA B1Y  B1Y Q1Y Q1Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ1YB VBL  VBL Q1Y Q1Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2XA B2X  B2X Q2X Q2X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2XB VBL  VBL Q2X Q2X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2YA B2Y  B2Y Q2Y Q2Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2YB VBL  VBL Q2Y Q2Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3XA B3X  B3X Q3X Q3X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3XB VBL  VBL Q3X Q3X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3YA B3Y  B3Y Q3Y Q3Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3YB VBL  VBL Q3Y Q3Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQVA  VCM  VCM QV  QV  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQVB  VBL  VBL QV  QV  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCBL  VBL  VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * ---- stage 5: differential to single-ended, 2 uA tail; mirror diode D5 on the A4Y side, output O5
 * on the A4X side (O5 falls when DO rises; the output inverter restores the sign).  R5 (600 kOhm)
 * from O5 to D5: O5 swings +-(I/2) R5 = +-0.6 V about the mirror's balance level, symmetric, and

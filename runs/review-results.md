@@ -37,3 +37,8 @@ headroom ff_hot: hr_xca_xmt_mv=635.48, hr_xca_xm1a_mv=422.44, hr_xca_xm1b_mv=427
 Not a sign-off. Schematic of vt_diff, vt_ca, vt_lim, vt_degain, vt_buf and 1 more; runs in build/review/blocks/spec
 testmode tt: cycles_back=0, cao_step_mv=2.2734
 Not a sign-off. Schematic of vt_bias, vt_ca, vt_diff, vt_lim, vt_degain and 1 more; runs in build/review/testmode/spec
+startrest tt mismatch: pa=0.0010066..0.0051642(sigma 0.000753), pb=0.00086993..0.17238(sigma 0.0313), pk_first_nm=1.0066..5.1642(sigma 0.753), pk_last_nm=0.86993..172.38(sigma 31.3), growth=0.86129..33.379(sigma 5.94)
+startrest ss_cold mismatch: pa=0.001303..0.0016509(sigma 6.09e-05), pb=0.0011789..0.095231(sigma 0.0172), pk_first_nm=1.303..1.6509(sigma 0.0609), pk_last_nm=1.1789..95.231(sigma 17.2), growth=0.90374..57.683(sigma 10.4)
+row start_from_rest, missed on the schematic: 0.861286 x (at least 1) at tt sample 8; 60 values from 0.86129 to 57.683, 56 outside
+Not a sign-off. Schematic of vt_bias, vt_ca, vt_diff, vt_lim, vt_degain and 1 more; runs in build/review/startrest/spec
+```
