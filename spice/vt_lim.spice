@@ -8,12 +8,12 @@
 * Gain: four fully differential stages (PMOS lvt pair, NMOS diode load with a cross-coupled NMOS pair
 * at 0.65 of the diode's width: gain ~3 each, time constant ~5 ns, outputs at an NMOS Vgs,
 * VSS-referenced; fully differential, so the large-signal swing is symmetric and each stage trips at
-* its balance), a differential-to-single-ended stage (gain ~3, swing +-0.6 V about its balance),
+* its balance; stages 2 to 4 AC-coupled from the stage before, so no stage's offset rails another), a differential-to-single-ended stage (gain ~3, swing +-0.6 V about its balance),
 * then the output inverter, AC-coupled and self-biased through pseudo-resistors from LO, so LO rests
 * at the inverter's trip point.  ~300 of VSS-referenced gain ahead of the inverter divides its
 * VDD-tracking trip point, input-referred.
 * Every tail is mirrored from the IB diode (vt_bias sinks ~1 uA): IB 1 + tails 1 + 0.5 + 0.5 + 0.5 + 2
-* = 5.5 uA at tt, plus the output inverters' current.  Open issue: I5 swings +-0.5 V about the
+* = 5.5 uA at tt, plus the output inverters' current.  Not solved yet: I5 swings +-0.5 V about the
 * inverters' trip point, which leaves their lvt PMOS or NMOS partly on in each half cycle (static
 * current 1.4 uA at tt, ~8 uA at ff_hot); at rest both inverters sit at their trip points (~21 uA
 * at tt, 34 uA at ff_hot) until the oscillation starts.
@@ -24,7 +24,7 @@
 * leaves the tails' Vsg alone
 XMB   IB   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCB   IB   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* ---- input coupling: CC ~0.5 pF is DO's whole load (brief: <= 0.5 pF); CY matches it
+* ---- input coupling: CC ~0.5 pF is DO's whole load (the plan's budget: <= 0.5 pF); CY matches it
 XCC   DO   X   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 XCY   VCM  Y   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * pseudo-resistors: two diode PMOS back to back, well on their middle node so the pair is

@@ -23,7 +23,7 @@ estimated wire loads). No block is drawn yet.
    | vt_ca: charge amplifier           |   TONE, TEST (tester)                 |
    |  two-stage Miller OTA, PMOS lvt    |<--- CT 200 fF, TEST gates             |
    |  CF 200 fF MIM || tracking         |                                       |
-   |  pseudo-resistor (2.5-46 GOhm)     |                                 +-----+------+
+   |  pseudo-resistor (2.6-45 GOhm)     |                                 +-----+------+
    +----+------------------------------+                                 | vt_buf:     |
         | CAO = VCM - Q/CF   (+90 deg from the motional current)         | PMOS source |
    +----v------------------------------+                                 | follower    |
@@ -65,15 +65,15 @@ specification's.
 
 | row (limit) | bench | tt | worst corner | met |
 |---|---|---|---|---|
-| loop gain at f0, Rm 34.6 MOhm (>= 20 dB) | loopgain | 70.2 dB | 55.7 dB (ss_cold) | yes |
-| loop phase at f0 (within +-3 deg of 360) | loopgain | -0.97 deg | -2.65 deg (ss_cold) | yes |
-| frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | -5.8 ppm | -11.2 ppm (ss_cold) | yes |
+| loop gain at f0, Rm 34.6 MOhm (>= 20 dB) | loopgain | 68.7 dB | 54.5 dB (ss_cold) | yes |
+| loop phase at f0 (within +-3 deg of 360) | loopgain | -1.00 deg | -2.67 deg (ss_cold) | yes |
+| frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | -6.0 ppm | -11.2 ppm (ss_cold) | yes |
 | envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +58.3 nm | +24.0 nm (ss_hot) | yes |
 | envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -87.4 nm | -32.3 nm (ff_cold) | yes |
 | start-up 0.2 -> 0.45 um (<= 300 cycles) | startup | 148 cycles | 177 cycles (ss_hot) | yes |
-| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 280 ns | 30.6 us (ff_hot) | **no** (signoff/pending) |
+| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 276 ns | 298 ns (ss_hot) | **no** (signoff/pending) |
 | TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08) | testgain | 0.984 to 0.987 | 0.970 (ff_hot) | yes |
-| power at 1.8 V, 27 C (<= 60 uW) | power | 50.7 uW | (tt only) | yes |
+| power at 1.8 V, 27 C (<= 60 uW) | power | 50.6 uW | (tt only) | yes |
 | steady swing x_ss, typical (1.0 to 2.0 um) | envelope | 1.40 um | (tt only) | yes |
 | steady swing x_ss (1.0 to 2.0 um) | envelope | 1.40 um | 1.15 um (ss_hot), 1.75 um (ff_cold) | yes |
 | CA phase margin (>= 45 deg) | stab_ca | 79.4 deg | 78.9 deg (ff_cold) | yes |
@@ -82,13 +82,12 @@ specification's.
 | model agreement, logic bench, reset, routed counter | (not built) | | | open (signoff/pending) |
 
 Beside the rows (same runs, schematic): twin resonator -1.43 ppm against the analytic f0 at every
-corner; limiter delay 44 to 61 ns (target 50 ns); ACT 10-90 % edges 50 to 113 ns (target 100 ns,
+corner; limiter delay 48 to 65 ns (target 50 ns); ACT 10-90 % edges 50 to 112 ns (target 100 ns,
 missed at ss_cold rising); CAO - VCM within -0.566 to +0.565 V during the 2.0 um release.
 
-Run: `signoff run signoff/viotick.toml` of 2026-12-22, at the commit that added this table,
-verdict SIGNOFF OPEN (the ripple row and the unbuilt parts stand in signoff/pending). The
-diff_stability figures come from the same commit's `signoff sim signoff/viotick.toml stab_diff`
-after its nodeset fix. CI's own run repeats them.
+Run: `signoff run signoff/viotick.toml` of 2026-12-22 on the commit that added the AC-coupled
+limiter stages; verdict SIGNOFF OPEN (the ripple row and the unbuilt parts stand in
+signoff/pending), both planted faults caught. CI's run on a clean clone repeats it (below).
 
 ![Start-up at tt](docs/img/startup_tt.png)
 

@@ -97,11 +97,22 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
      capacitance. The fix is a quiet local rail VQ for the TEST drivers and switch wells, and
      filtered gate lines PG in both OTAs. CAO then takes 3.1 mV/V at 1 MHz and 13 mV/V at
      10 MHz (from 11 and 52), and DO 58 mV/V at 1 MHz. The clock is clean (49 periods in 50
-     cycles), and dper_pp is 280 ns at tt, against 50 ns.
+     cycles), and dper_pp is 280 ns at tt, against 50 ns. After the limiter's interstage
+     coupling (below), it is 276 ns at tt and 204 to 298 ns over the five corners (sign-off run).
   - Left for the next stage: CAO's own 1 MHz rejection. The OTA and its feedback network
     contribute about equally, and the plan's share is 0.14 mV/V. VCM is 100 uV p-p against
     3.4 uV. The OTA's second-stage load couples OUT to VDD through about 6 fF, which matters at
     10 MHz. The row stays in signoff/pending with its best figure.
+- **The limiter did not start the loop from rest under mismatch.** The startrest review run
+  (release at 1 nm, 100 cycles, 30 mismatch samples at tt and at ss_cold, at commit eb063c6) missed
+  in 56 of 60 samples: growth 0.86 to 0.94, which is the bare ring-down. Cause: the limiter's five
+  gain stages were DC-coupled after its input. A stage's mismatch offset, 2 to 20 mV
+  input-referred through its small cross-coupled loads, railed the next two stages. The
+  small-signal gain at rest then fell from 13900 to 0.001 (tt, seeds 1 and 2), so only a release
+  of tens of mV at DO could start the loop. Fix: each of stages 2 to 4 is AC-coupled from the
+  one before, through 0.1 pF and pseudo-resistors to a local VBL. At rest the gain is 1300 to
+  190000 over 22 seeds at tt and ss_cold (operating point), and two scratch start-from-rest runs
+  (tt seed 1, ss_cold seed 4) grew 25 and 35 times in 100 cycles.
 - **From the first cuts of the blocks:**
   - vt_ca: the first pseudo-resistor (one device a side) spanned 0.36 to 25 GOhm, and was
     asymmetric. The lvt device needs almost no gate drive at ff_hot. Fix: four devices in
