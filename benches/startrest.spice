@@ -2,8 +2,8 @@
 *
 * The whole chip sustains the resonator released with full velocity at 1 nm, about the thermal
 * motion's order, for 100 cycles.  Run with mismatch samples (30 seeds at tt and ss_cold) by the
-* review configuration.  Printed: pk_first_nm and pk_last_nm (the displacement's largest value in
-* cycles 2 to 4 and in cycles 97 to 100) and growth, their ratio (> 1: the envelope grows).
+* review configuration.  Printed: pk_first_nm and pk_last_nm (half the displacement's peak-to-peak
+* in cycles 2 to 4 and in cycles 97 to 100) and growth, their ratio (> 1: the envelope grows).
 * Fixed step: trap, 20 ns maximum; reltol 1e-4 from the header.
 .include $ROOT/benches/resonator.spice
 .include $ROOT/spice/viotick.spice
@@ -26,11 +26,15 @@ CCLK clk 0 20f
 set num_threads=1
 save v(xm)
 tran 20n 3.06m 0 20n
-meas tran pa max v(xm) from=30.5u to=122u
-meas tran pb max v(xm) from=2.96m to=3.06m
-let pk_first_nm = pa*1000
-let pk_last_nm = pb*1000
-let growth = pb/pa
+meas tran pah max v(xm) from=30.5u to=122u
+meas tran pal min v(xm) from=30.5u to=122u
+meas tran pbh max v(xm) from=2.96m to=3.06m
+meas tran pbl min v(xm) from=2.96m to=3.06m
+* half the peak-to-peak: the electrodes' DC levels deflect the mass by a fraction of a nm, so a
+* plain maximum can be negative when the swing is small
+let pk_first_nm = (pah - pal)*500
+let pk_last_nm = (pbh - pbl)*500
+let growth = pk_last_nm/pk_first_nm
 echo "pk_first_nm = $&pk_first_nm"
 echo "pk_last_nm = $&pk_last_nm"
 echo "growth = $&growth"

@@ -122,7 +122,23 @@ signoff/pending lists every row not met yet, with its best figure and reason. It
 part of the specification not built yet: the Verilog-A model, the self-test counter with its
 benches and flow, the drawn charge amplifier, and their faults.
 
-CI-TIMES
+Time (design review DR9): the whole `signoff run` took 15 min 40 s of wall time on this
+machine's 8 cores: 678 s for the benches, 260 s for the two planted faults. The figures come from
+the sign-off run of the results table, in the work tree. Each bench's runs, as the longest single
+corner (and the sum over its corners and samples):
+
+| bench | runs | longest run | sum |
+|---|---|---|---|
+| freq | 5 | 289 s | 1384 s |
+| envelope | 5 | 291 s | 1386 s |
+| startup | 5 | 265 s | 1152 s |
+| ripple | 5 | 191 s | 907 s |
+| biasup | 5 | 20 s | 91 s |
+| power | 1 | 33 s | 33 s |
+| testgain | 150 (30 samples x 5) | 1 s | 63 s |
+| loopgain, stab_ca, stab_diff | 5 each | 1 s | 3 to 5 s |
+
+The clean-clone CI run's own times are in its log (`== CI time`).
 
 ## Files
 

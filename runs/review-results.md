@@ -35,3 +35,10 @@ headroom ss_hot: hr_xca_xmt_mv=334.75, hr_xca_xm1a_mv=410.93, hr_xca_xm1b_mv=423
 headroom ff_cold: hr_xca_xmt_mv=496.6, hr_xca_xm1a_mv=625.22, hr_xca_xm1b_mv=637.32, hr_xca_xm6_mv=890.4, hr_xca_xm3a_mv=584.98, hr_xca_xm3b_mv=572.99, hr_xca_xm5_mv=872.84, hr_xdif_xmt_mv=496.48, hr_xdif_xm1a_mv=617.78, hr_xdif_xm1b_mv=634.08, hr_xdif_xm6_mv=887.85, hr_xdif_xm3a_mv=605.72, hr_xdif_xm3b_mv=589.58, hr_xdif_xm5_mv=885.22, hr_min_mv=496.48
 headroom ff_hot: hr_xca_xmt_mv=635.48, hr_xca_xm1a_mv=422.44, hr_xca_xm1b_mv=427.4, hr_xca_xm6_mv=788.99, hr_xca_xm3a_mv=488.05, hr_xca_xm3b_mv=483.18, hr_xca_xm5_mv=834.37, hr_xdif_xmt_mv=636.05, hr_xdif_xm1a_mv=425.3, hr_xdif_xm1b_mv=437.32, hr_xdif_xm6_mv=791.68, hr_xdif_xm3a_mv=506.49, hr_xdif_xm3b_mv=494.69, hr_xdif_xm5_mv=854.02, hr_min_mv=422.44
 Not a sign-off. Schematic of vt_diff, vt_ca, vt_lim, vt_degain, vt_buf and 1 more; runs in build/review/blocks/spec
+testmode tt: cycles_back=0, cao_step_mv=2.2775
+Not a sign-off. Schematic of vt_bias, vt_ca, vt_diff, vt_lim, vt_degain and 1 more; runs in build/review/testmode/spec
+startrest tt mismatch: pa=-0.00011391..0.0083181(sigma 0.00169), pb=-0.00012104..0.20398(sigma 0.0374), pk_first_nm=-0.11391..8.3181(sigma 1.69), pk_last_nm=-0.12104..203.98(sigma 37.4), growth=1.0627..37.233(sigma 5.47)
+startrest ss_cold mismatch: pa=0.0022541..0.0079694(sigma 0.00156), pb=0.11371..0.18653(sigma 0.0133), pk_first_nm=2.2541..7.9694(sigma 1.56), pk_last_nm=113.71..186.53(sigma 13.3), growth=23.378..74.889(sigma 11.4)
+row start_from_rest, met on the schematic: 1.06266 x (at least 1) at tt sample 17; 60 values from 1.0627 to 74.889
+Not a sign-off. Schematic of vt_bias, vt_ca, vt_diff, vt_lim, vt_degain and 1 more; runs in build/review/startrest/spec
+```
