@@ -78,16 +78,17 @@ specification's.
 | steady swing x_ss (1.0 to 2.0 um) | envelope | 1.40 um | 1.15 um (ss_hot), 1.75 um (ff_cold) | yes |
 | CA phase margin (>= 45 deg) | stab_ca | 79.4 deg | 78.9 deg (ff_cold) | yes |
 | differentiator phase margin (>= 45 deg) | stab_diff | 55.4 deg | 54.7 deg (ff_hot) | yes |
-| bias start-up after the ramp, 10 us and 1 ms ramps (<= 100 us) | biasup | 0 us | 0 us | yes |
+| bias start-up after the ramp, 10 us and 1 ms ramps (<= 100 us) | biasup | 0 us | 0 us | yes (90 % is reached before each ramp ends; the bench prints 0 then) |
 | model agreement, logic bench, reset, routed counter | (not built) | | | open (signoff/pending) |
 
 Beside the rows (same runs, schematic): twin resonator -1.43 ppm against the analytic f0 at every
 corner; limiter delay 48 to 65 ns (target 50 ns); ACT 10-90 % edges 50 to 112 ns (target 100 ns,
 missed at ss_cold rising); CAO - VCM within -0.566 to +0.565 V during the 2.0 um release.
 
-Run: `signoff run signoff/viotick.toml` of 2026-12-22 on the commit that added the AC-coupled
-limiter stages; verdict SIGNOFF OPEN (the ripple row and the unbuilt parts stand in
-signoff/pending), both planted faults caught. CI's run on a clean clone repeats it (below).
+Run: `signoff run signoff/viotick.toml` of 2026-12-22 at commit 8a92ce4, where the limiter's
+stages became AC-coupled; later commits change comments, documents and review benches only.
+Verdict SIGNOFF OPEN: the ripple row and the unbuilt parts stand in signoff/pending, and both
+planted faults were caught. CI's run on a clean clone repeats it.
 
 ![Start-up at tt](docs/img/startup_tt.png)
 

@@ -111,8 +111,9 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
   small-signal gain at rest then fell from 13900 to 0.001 (tt, seeds 1 and 2), so only a release
   of tens of mV at DO could start the loop. Fix: each of stages 2 to 4 is AC-coupled from the
   one before, through 0.1 pF and pseudo-resistors to a local VBL. At rest the gain is 1300 to
-  190000 over 22 seeds at tt and ss_cold (operating point), and two scratch start-from-rest runs
-  (tt seed 1, ss_cold seed 4) grew 25 and 35 times in 100 cycles.
+  190000 over 22 seeds at tt and ss_cold (operating point). In the startrest review run, 59 of
+  60 samples grow 23 to 82 times in 100 cycles (runs/review-results.md). The one miss, tt
+  sample 17, is the one sample whose operating point fell back to ngspice's transient one.
 - **From the first cuts of the blocks:**
   - vt_ca: the first pseudo-resistor (one device a side) spanned 0.36 to 25 GOhm, and was
     asymmetric. The lvt device needs almost no gate drive at ff_hot. Fix: four devices in
