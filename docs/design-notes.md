@@ -84,6 +84,10 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
   the square began 50 mV below VDD and VDD's mean stepped up when the ripple started. VCM's slow
   filter then showed 12 mV of "ripple". Fix: two pulse trains in series start the square from
   VDD's own level.
+- **The start-from-rest bench read a ring-down as growth.** It took the largest displacement in
+  the first and last cycles. The electrodes' DC levels deflect the mass by a fraction of a nm, so
+  with a small swing both maxima were negative, and their ratio read 1.06. Fix: half the
+  peak-to-peak in each window.
 - **The ripple bench lost its fit between runs.** A `meas` result belongs to its run's plot and
   is gone after the next run. Fix: the figures are kept as control variables.
 - **Supply ripple made the clock chatter** (ripple bench, tt). Attempts, each with its figure:
