@@ -18,7 +18,8 @@ IIB ib 0 1u
 VVCM vcmsrc 0 {0.47*vdd}
 RVCM vcmsrc vcm 100k
 CVCM vcm 0 20p
-VTEST test 0 0
+VTEST tst 0 0
+RTEST tst test 1k
 VTONE tonesrc 0 {0.47*vdd}
 RTONE tonesrc tone 1k
 CSEN sense 0 0.3p

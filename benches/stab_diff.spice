@@ -19,8 +19,10 @@ IIB2 ib2 0 1u
 IIB3 ib3 0 1u
 CSEN sense 0 0.3p
 CWSEN sense 0 45f
-VTST test 0 0
-VTON tone 0 {0.47*vdd}
+VTST tst 0 0
+RTST tst test 1k
+VTON ton 0 {0.47*vdd}
+RTON ton tone 1k
 XCA vdd 0 sense tone test vcm cao ib1 vt_ca
 CWCAO cao 0 40f
 XA vdd 0 inp inng do ib2 vt_diff_ota

@@ -84,6 +84,7 @@ XCL2X A2X  B2X sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCL2Y A2Y  B2Y sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCL3X A3X  B3X sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCL3Y A3Y  B3Y sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* each pseudo-resistor device 0.42/1, the smallest: ~4 fF on a B node against CL's 0.1 pF
 XQ1XA B1X  B1X Q1X Q1X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1XB VBL  VBL Q1X Q1X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1YA B1Y  B1Y Q1Y Q1Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -99,16 +100,20 @@ XQ3YB VBL  VBL Q3Y Q3Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 XQVA  VCM  VCM QV  QV  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQVB  VBL  VBL QV  QV  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCBL  VBL  VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF: the six B-node pseudo-resistors' kicks (a few fF each, in opposite pairs) move VBL by < 1 mV
 * ---- stage 5: differential to single-ended, 2 uA tail; mirror diode D5 on the A4Y side, output O5
 * on the A4X side (O5 falls when DO rises; the output inverter restores the sign).  R5 (600 kOhm)
 * from O5 to D5: O5 swings +-(I/2) R5 = +-0.6 V about the mirror's balance level, symmetric, and
 * the stage's gain is ~3 with R5/2 C near 10 MHz (a bare mirror output: gain 16, 1.4 deg at f0)
+* tail 2 uA (2x the diode): the single-ended stage drives CC5 and R5, ~10x the interstage nodes;
+* pair 2/0.5 as in stages 2 to 4; mirror 1/1 at 1 uA each, L = 1 for ratio accuracy at the balance
 XT5   S5   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP5X  O5   A4X S5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP5Y  D5   A4Y S5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5Y  D5   D5  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5X  O5   D5  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR5   O5   D5  VSS sky130_fd_pr__res_high_po w=0.35 l=590
+* R5 ~0.6 MOhm (590 um of res_high_po at w = 0.35 um): the +-0.6 V swing above
 * ---- output: O5 -> CC5 (0.13 pF, ~4x the inverters' input) -> I5.  LO's rest level is fed back to
 * I5 through two pseudo-resistors with a quiet node VMF (0.5 pF to VSS) between them: neither bridges
 * the inverter, so their gate capacitance is not Miller-multiplied onto I5.  At rest LO = VMF = I5:

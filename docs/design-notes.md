@@ -90,7 +90,10 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
   peak-to-peak in each window.
 - **The ripple bench lost its fit between runs.** A `meas` result belongs to its run's plot and
   is gone after the next run. Fix: the figures are kept as control variables.
-- **Supply ripple made the clock chatter** (ripple bench, tt). Attempts, each with its figure:
+- **Supply ripple made the clock chatter** (ripple bench, tt). Attempts, each with its figure.
+  The per-volt transfers (mV/V at 1 and 10 MHz) come from scratch .ac runs of the whole chip
+  (schematic) with AC 1 on VDD, which are not project benches; the period deviations come from the
+  ripple bench at tt, also schematic:
   1. Baseline: 91 to 146 CLK edges in 50 cycles, dper_pp 30.9 us. At 1 MHz the differentiator's
      output took 0.49 V per volt of VDD. Attempt 1: the input pairs' wells moved from VDD to their
      common source in vt_diff and vt_lim. That removed the supply's coupling into INP and Y
