@@ -86,7 +86,9 @@ corner; limiter delay 48 to 65 ns (target 50 ns); ACT 10-90 % edges 50 to 112 ns
 missed at ss_cold rising); CAO - VCM within -0.566 to +0.565 V during the 2.0 um release.
 
 Run: `signoff run signoff/viotick.toml` of 2026-12-22 at commit 8a92ce4, where the limiter's
-stages became AC-coupled; later commits change comments, documents and review benches only.
+stages became AC-coupled. Later commits change comments, documents, review benches, and the
+source impedances of the power and stability benches; CI's run of commit 15a76cd reads the
+same figures to the digits shown.
 Verdict SIGNOFF OPEN: the ripple row and the unbuilt parts stand in signoff/pending, and both
 planted faults were caught. CI's run on a clean clone repeats it.
 
