@@ -1,34 +1,63 @@
-# Viotick: the sustaining circuit's benches, tests and sign-off.
-#   make demo    the oscillator at tt: frequency error, swing, power, and a start-up plot
-#   make test    the measurement code's and the bench resonator's tests (pytest)
-#   make check   make test, then the whole sign-off (signoff run); CI's command
-#   make sim B=bench [C=corner]   one bench at one corner while designing
-#   make review  the design review's extra runs at their corners (docs/review.md), recorded in runs/
+# Viotick benches, tests and sign-off
+
 PYTHON ?= python3
+VENV = .venv
 C ?= tt
 CFG = signoff/viotick.toml
+CONFIGS = signoff/viotick.toml signoff/vt_ca.toml
 
-.PHONY: demo test check sim review plots
+# python3 is the environment's in every recipe, and in signoff's post steps
+WITH_VENV = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-test:
-	$(PYTHON) -m pytest -q tests
+.PHONY: setup demo test check sim review plots deadcore gds layout-png crossings
 
-check: test
-	signoff run $(CFG)
+setup: $(VENV)/requirements.txt
 
-sim:
-	signoff sim $(CFG) $(B) --corner $(C)
+# make the environment; install again only when requirements.txt changes
+$(VENV)/requirements.txt: requirements.txt
+	@echo "== set up $(VENV) from requirements.txt"
+	test -x $(VENV)/bin/python3 || $(PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/python3 -m pip install --disable-pip-version-check --progress-bar off -r requirements.txt
+	cp requirements.txt $@
 
-demo:
-	signoff sim $(CFG) freq envelope power startup --corner tt --out build/demo
-	$(PYTHON) -m meas.plots startup build/demo/spec/startup/tt build/demo/startup.png
+test: setup
+	$(WITH_VENV) python3 -m pytest -v tests
+
+# build vt_ca's GDS from its Magic script (never committed)
+gds:
+	bash layout/build.sh
+
+# run the sign-off on every configuration; fail if any ends in FAIL
+check: test gds
+	@status=0; for cfg in $(CONFIGS); do \
+	  echo "== signoff run $$cfg"; \
+	  $(WITH_VENV) signoff run $$cfg || status=1; \
+	done; exit $$status
+
+sim: setup gds
+	$(WITH_VENV) signoff sim $(CFG) $(B) --corner $(C)
+
+demo: setup gds
+	$(WITH_VENV) signoff sim $(CFG) freq envelope power startup --corner tt --out build/demo
+	$(WITH_VENV) python3 -m meas.plots startup build/demo/spec/startup/tt build/demo/startup.png
 	@echo "start-up plot: build/demo/startup.png"
 
-# the README's plots, from a sign-off run's tt benches (make check first, or RUN=build/demo)
+# draw the README's plots from a sign-off run's tt benches
 RUN ?= build/signoff/viotick
-plots:
-	$(PYTHON) -m meas.plots startup $(RUN)/spec/startup/tt docs/img/startup_tt.png
-	$(PYTHON) -m meas.plots envelope $(RUN)/spec/envelope/tt docs/img/envelope_tt.png
+plots: setup
+	$(WITH_VENV) python3 -m meas.plots startup $(RUN)/spec/startup/tt doc/img/startup_tt.png
+	$(WITH_VENV) python3 -m meas.plots envelope $(RUN)/spec/envelope/tt doc/img/envelope_tt.png
 
-review:
-	bash runs/review.sh
+review: setup gds
+	$(WITH_VENV) bash runs/review.sh
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings: setup gds
+	$(WITH_VENV) bash runs/crossings.sh
+
+# draw the layout picture from the GDS
+layout-png: gds
+	$$PYTHON_EXE layout/png.py
+
+deadcore:
+	bash runs/deadcore.sh

@@ -1,12 +1,4 @@
-* ca_op: vt_ca operating point with gmin 1e-12 and 1e-15 (DR6), and its supply current
-*
-* vt_ca in operation (TEST = 0) with its real surroundings: the sense electrode 0.3 pF to the
-* rotor (an AC ground) plus 50 fF of wire at SENSE, the real differentiator (vt_diff on a
-* supply of its own, DO loaded by the limiter's 0.55 pF) plus 50 fF at CAO, VCM from the bias block's model
-* (0.47 VDD behind 100 kOhm and 20 pF), the tester's TONE source parked at VCM through 1 kOhm,
-* IB sunk by 1 uA. The input node is held only by the pseudo-resistor, so BSIM4's gmin on its
-* junctions would show up as an offset at CAO. Printed: cao_off_mv_g12, cao_off_mv_g15
-* (CAO - VCM in mV) and idd_ua (the block's current from VDD, IB's 1 uA included).
+* vt_ca input offset
 VDD vdd 0 {vdd}
 IIB ib 0 1u
 VVCM vcmsrc 0 {0.47*vdd}
@@ -17,10 +9,10 @@ VTONE tonesrc 0 {0.47*vdd}
 RTONE tonesrc tone 1k
 CSEN sense 0 0.3p
 CWS sense 0 50f
-XDUT vdd 0 sense tone test vcm cao ib vt_ca
+XDUT vdd 0 sense tone test vcm cao ib 0 vt_ca
 IIB2 ib2 0 1u
 VDD2 vdd2 0 {vdd}
-XDIF vdd2 0 cao vcm do ib2 vt_diff
+XDIF vdd2 0 cao vcm do ib2 vdd2 vt_diff
 CDO do 0 0.55p
 CWC cao 0 50f
 .control

@@ -1,12 +1,4 @@
-* ca_pr: vt_ca's tracking pseudo-resistor over CAO - VCM = -0.55 to +0.55 V (DR6)
-*
-* The pseudo-resistor cell (vt_ca_pr) is driven as in operation: its input side INN held at VCM
-* (INN is the OTA's virtual ground) through a 0 V ammeter, its CAO side by a source at VCM + v,
-* v from -0.55 to +0.55 V in 10 mV steps. Its bias line IB comes from the CA's own OTA cell (the
-* IB diode lives there), fed 1 uA as the bias block does. Resistance: the chord v/I at every
-* nonzero step, and the slope dv/dI across v = 0 (the small-signal value about the operating
-* point). Printed: rpr_min_gohm and rpr_max_gohm over the sweep, rpr0_gohm (at 0) and
-* rpr_pos_gohm, rpr_neg_gohm at +0.55 and -0.55 V.
+* vt_ca pseudo-resistance
 .include $ROOT/spice/vt_ca.spice
 VDD vdd 0 {vdd}
 IIB ib 0 1u

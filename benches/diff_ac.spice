@@ -1,14 +1,4 @@
-* diff_ac: vt_diff small-signal response at f0, its peak, R2 as 8 segments and as one (DR2, DR11)
-*
-* CAO comes from a source through the charge amplifier's output impedance (50 kOhm || 8 mH: a few
-* kOhm at f0, about 45 kOhm at 3 MHz); VCM as vt_bias gives it (100 kOhm, 20 pF); DO is loaded by
-* the limiter's 0.5 pF coupling capacitor and 20 fF of wire. A second copy of the OTA drives a
-* network identical to vt_diff_net but with R2 drawn as one segment (DR11). Printed:
-* gain_f0 and phase_f0_deg of (DO - VCM)/(CAO - VCM) at 32768 Hz (nominal 0.84 and -90),
-* phase_nocancel_deg (a copy without the fraction CA: + input on VCM), phase_1seg_deg,
-* dphase_seg_deg (8 segments minus 1), peak_gain_db of the response (1 kHz to 100 MHz) and its
-* frequency, and ivcm_na: the AC current that vt_diff draws from VCM at f0 for 0.51 V of CAO swing.
-
+* vt_diff phase at f0
 VDD vdd 0 {vdd}
 IIB ib 0 1u
 IIB1 ib1 0 1u
@@ -20,7 +10,7 @@ VS cs 0 dc 0.8 ac 1
 RS cs cao 50k
 LS cs cao 8m
 
-XDUT vdd 0 cao vcmd do ib vt_diff
+XDUT vdd 0 cao vcmd do ib vdd vt_diff
 CLD do 0 0.52p
 
 * copy 1: R2 as one res_high_po of the same total (DR11), the rest as vt_diff_net
@@ -29,7 +19,7 @@ XR11 cao nr11 0 sky130_fd_pr__res_high_po w=0.35 l=62
 XC11 nr11 inn1 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 XR21 do1 inn1 0 sky130_fd_pr__res_high_po w=0.35 l=1400
 XCA1 cao inp1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCB1 inp1 vcm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCB1 inp1 vcm sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 XMPA1 inp1 inp1 npa1 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB1 vcm vcm npa1 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CLD1 do1 0 0.52p
@@ -40,7 +30,7 @@ XR12 cao nr12 0 sky130_fd_pr__res_high_po w=0.35 l=62
 XC12 nr12 inn2 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 XR2A2 do2 n2a2 0 sky130_fd_pr__res_high_po w=0.35 l=700
 XR2B2 n2a2 inn2 0 sky130_fd_pr__res_high_po w=0.35 l=700
-XCB2 inp2 vcm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCB2 inp2 vcm sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 XMPA2 inp2 inp2 npa2 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB2 vcm vcm npa2 vcm sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CLD2 do2 0 0.52p

@@ -1,10 +1,4 @@
-* headroom: every OTA device's vds - vdsat at the operating point (DR3)
-*
-* The whole chip at rest (TEST low, the resonator released at 0: no motion), so each OTA sits at
-* its own operating point; meant for ss_cold (1.62 V, -40 C), where headroom is least.  Printed, in
-* mV, |vds| - |vdsat| of each device of vt_ca's and vt_diff's OTAs (hr_ca_*, hr_dif_*) and the
-* least of them (hr_min_mv).  The swing's extremes during the 2.0 um envelope come from the
-* envelope bench at the same corner (cao_min_v, cao_max_v, do_min_v, do_max_v).
+* Viotick OTA headroom
 .include $ROOT/benches/resonator.spice
 .include $ROOT/spice/viotick.spice
 
@@ -12,8 +6,6 @@ VSUP vdd 0 {vdd}
 VROT rot 0 5
 XRES act sense rot xm vt_resonator x0=0
 XDUT vdd 0 sense act tone test clk viotick
-* a first guess for VCM's slow filter node: without it the operating point can fall back to a
-* transient one that leaves VCM and the charge amplifier unsettled
 .nodeset v(xdut.vcm)={0.47*vdd}
 VTST tst 0 0
 RTST tst test 1k
@@ -47,5 +39,16 @@ foreach blk xca xdif
 end
 let hmin_mv = 1000*hmin
 echo "hr_min_mv = $&hmin_mv"
+* place VCM in the CA's output window, 0.15 V to VA - 0.15 V
+let va_v = v(xdut.va)
+let vcm_v = v(xdut.vcm)
+let vcm_from_centre_mv = 1000*(v(xdut.vcm) - v(xdut.va)/2)
+let room_low_v = v(xdut.vcm) - 0.15
+let room_high_v = v(xdut.va) - 0.15 - v(xdut.vcm)
+echo "va_v = $&va_v"
+echo "vcm_v = $&vcm_v"
+echo "vcm_from_centre_mv = $&vcm_from_centre_mv"
+echo "room_low_v = $&room_low_v"
+echo "room_high_v = $&room_high_v"
 .endc
 .end

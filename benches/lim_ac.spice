@@ -1,14 +1,4 @@
-* lim_ac: vt_lim small signal at its self-biased point (DR5), loaded by vt_degain, vt_buf and 0.35 pF
-*
-* .op (no large signal: the limiter rests at its own trip point), then .ac from DO to LO at f0:
-* gain_vv and phase_deg (LO relative to DO, 0 = in phase; positive = lead).  Then AC 1 on VDD
-* instead: vdd_ir_vv = |LO from VDD| / |LO from DO| at 1 MHz (input-referred VDD sensitivity;
-* target <= 0.002, i.e. 0.2 mV for 100 mV).  Also gain_1meg_vv, lo_rest_v (LO's rest level over
-* VDD/2) and i_rest_ua (supply current of the three blocks at rest).
-* DO comes from a source through 20 kOhm; VCM from the bench model of vt_bias.
-
-* numerics: the pseudo-resistor nodes (X, Y, I5, VMF and the wells between) have > 1e11 Ohm to
-* anything; 1e15 Ohm from every node gives Newton a DC path at 1e-4 of their conductance
+* vt_lim small-signal gain
 .option rshunt=1e15
 VDD vdd 0 dc {vdd} ac 0
 IIB ib 0 1u
@@ -19,7 +9,7 @@ CVCM vcm 0 20p
 VDO dos 0 dc {0.47*vdd} ac 1
 RDO dos do 20k
 
-XLIM vdd 0 do vcm lo clk ib vt_lim
+XLIM vdd vdd 0 do vcm lo clk ib vdd vt_lim
 XDG vdd 0 lo dg vt_degain
 XBUF vdd 0 dg act ib2 vt_buf
 CACT act 0 0.35p

@@ -1,20 +1,4 @@
-* lim_tran: vt_lim -> vt_degain -> vt_buf in large signal, DO a 0.3 V sine about VCM at f0
-*
-* DO from a source through 20 kOhm (the differentiator's output impedance and wire), VCM from the
-* bench model of vt_bias, ACT into 0.35 pF (electrode plus wire), CLK into 20 fF (the counter).
-* The sine starts at its mean at t = 0 from the operating point (the AC couplings start centred);
-* 8 cycles, the last 3 measured (f0 = 32768 Hz, T = 30.5176 us).  Printed:
-* delay_rise_ns, delay_fall_ns: DO crossing its mean to LO crossing VDD/2 (target <= 50, matched
-* within 10); lo_duty; act_pp_v and g_act = act_pp_v / VDD (0.41 +- 0.05); act_rise_ns,
-* act_fall_ns (10-90 %, <= 100); act_skew_ns: the delay from DO's crossing to ACT's 50 % point,
-* rising minus falling (<= 30); i_ua: mean supply current of the three blocks over the last 3
-* whole cycles (IB currents included: both IB diodes hang on VDD), and split: i_lim_ua (vt_lim,
-* target 5) and i_dgbuf_ua (vt_degain + vt_buf, target 5).  clk_swing_v: CLK p-p; vcm_pp_uv: the
-* limiter's feed-through and kick-back on the bench VCM (p-p); ivcm_na: the AC current at f0 that
-* this takes from VCM (half the p-p over the bench model's 100 kOhm || 20 pF; target <= 10 nA).
-
-* numerics: the pseudo-resistor nodes (X, Y, I5, VMF and the wells between) have > 1e11 Ohm to
-* anything; 1e15 Ohm from every node gives Newton a DC path at 1e-4 of their conductance
+* vt_lim large-signal edges
 .option rshunt=1e15
 VDD vdd 0 {vdd}
 IIB ib 0 1u
@@ -28,7 +12,7 @@ RDO dos do 20k
 * 0 V ammeters split the supply current by block (IB currents return through the IB diodes)
 VAL vdd vddl 0
 VAB vdd vddb 0
-XLIM vddl 0 do vcm lo clk ib vt_lim
+XLIM vddl vddl 0 do vcm lo clk ib vddl vt_lim
 XDG vddb 0 lo dg vt_degain
 XBUF vddb 0 dg act ib2 vt_buf
 CACT act 0 0.35p

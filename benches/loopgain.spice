@@ -1,13 +1,4 @@
-* loopgain: small-signal gain and phase around the opened chain at f0, Rm = 34.6 MOhm
-*
-* The loop is cut at ACT: the bench drives the resonator's actuation electrode (Rm fixed at
-* 34.6 MOhm, the 85 C value) with AC 1 V, and the chip's follower drives a replica of the
-* electrode's 0.3 pF instead.  Each block sits at its own operating point (the limiter at its
-* self-biased trip point), loaded by its next stage.  Gain at f0 = |v(ACT) / v(drive)|; the loop
-* closes in phase, so phase_err_deg is the phase of that ratio, wrapped to (-180, 180].
-* Also printed, for the budget of the architecture's section 4: each stage's gain and phase at f0
-* (ca_*: CAO - VCM against the drive; dif_*: DO - VCM against CAO - VCM; lim_*: LO against DO - VCM;
-* act_*: ACT against LO).
+* Viotick open-loop gain at f0
 .include $ROOT/benches/resonator.spice
 .include $ROOT/spice/viotick.spice
 

@@ -1,27 +1,11 @@
-* Viotick bench resonator: the MEMS resonator of the specification as a Butterworth-Van Dyke
-* two-port, with its frequency-reference twin.  Bench parts only (ideal L, C, B-source); nothing here
-* is part of the IP.
-*
-* Specification: f0 = 32768 Hz, m = 0.8 ug, eta = 51 nN/V, Q = 2000 sqrt(300 K / T).
-*   k  = m (2 pi f0)^2        = 33.91 N/m
-*   Lm = m / eta^2            = 307.6 kH
-*   Cm = eta^2 / k            = 76.70 aF
-*   Rm = w0 m / (Q(T) eta^2)  = 27.9 / 31.7 / 34.6 MOhm at -40 / 27 / 85 C (follows the run's temperature)
-*   x  = eta v(Cm) / k        : 1 um is 665 V across Cm;  motional current eta w0 x = 10.5 nA per um
-* Electrodes: 0.3 pF from each of ACT and SENSE to the rotor, which the bench biases at 5 V (an AC ground).
-*
-* Release at x0 (design review DR1): at zero displacement and full velocity.  A current source across Lm
-* holds eta w0 x0 through the operating point and steps to zero in 1 ns at t = 0, so the motional current
-* starts at its peak and x = x0 sin(w0 t) from the first cycle, with no charge offset at the sense node.
-*
-* Ports: ACT SENSE ROT XM.  XM is a bench-only readout node whose voltage is the displacement in um
-* (v(XM) = 1 means 1 um), taken from the charge on Cm.  Parameters: x0 (release swing, m), rmscale
-* (multiplies Rm; 1 normally), rmfix (0: Rm follows temperature; otherwise Rm in Ohm, as the loop-gain
-* bench's 34.6 MOhm).
+* Viotick bench resonator and twin
 
+* MEMS resonator: f0, proof mass, transduction factor
 .param vt_f0 = 32768
 .param vt_m = 0.8e-9
 .param vt_eta = 51e-9
+
+* Butterworth-Van Dyke elements
 .param vt_w0 = {2*3.141592653589793*vt_f0}
 .param vt_k = {vt_m*vt_w0*vt_w0}
 .param vt_lm = {vt_m/(vt_eta*vt_eta)}
@@ -43,9 +27,7 @@ IREL n2 n1 PWL(0 {vt_eta*vt_w0*x0} 1n 0)
 EXM XM 0 n2 SENSE {1e6*vt_eta/vt_k}
 .ends vt_resonator
 
-* The twin: the same RLC, ringing down alone with the same numerics, for the frequency reference
-* (design review DR9): the oscillator's error is f_osc / f_twin - 1, which cancels the integrator's
-* frequency warping.  XM reads its displacement in um.
+* twin: the same RLC ringing down alone, the frequency reference
 .subckt vt_twin XM x0=1.5e-6
 * one end on ground, so that the loop has a DC reference
 BRM 0 n1 I = V(0,n1) / ({vt_rm300}*sqrt((temper+273.15)/300))

@@ -1,16 +1,4 @@
-* ripple: period deviation under a 100 mV p-p, 1 MHz square with 5 ns edges on VDD through 1 Ohm
-*
-* Released at the corner's own steady swing, so that the 50 cycles see the settled clock:
-*   run 1 and 2: releases at 1.0 and 2.0 um, 20 cycles each, no ripple; the envelope slopes over
-*                cycles 3 to 18 give x_ss where their line crosses zero (as in the envelope bench);
-*   run 3:       release at that x_ss; 10 cycles without ripple (the floor), then 50 cycles with the
-*                square (it starts at 10 cycles, centred on VDD: VDD +- 50 mV, 5 ns edges).
-* The period is taken between rising CLK crossings of VDD/2 (the clock the counter sees), by
-* meas/post.py ripple: dper_pp_ns (p-p over the 50 rippled cycles), dper_floor_ns (p-p over cycles 2
-* to 10, no ripple), and the p-p residual about each cycle's fit of 7 harmonics (the ripple) at VCM,
-* CAO - VCM, DO - VCM and the limiter's differential input X - Y (DR4): rip_vcm_uv, rip_cao_uv, rip_do_uv,
-* rip_lim_uv, each in the rippled cycles, and the same in the clean cycles (..._floor_uv).
-* Fixed step: trap, 20 ns maximum; the square's edges are breakpoints; reltol 1e-4 from the header.
+* Viotick period under supply ripple
 .include $ROOT/benches/resonator.spice
 .include $ROOT/spice/viotick.spice
 .param xrel = 1.0e-6
@@ -66,10 +54,10 @@ let xssm = xss*1e-6
 alterparam xrel = $&xssm
 alterparam rip = 0.1
 reset
-save v(xm) v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y)
+save v(xm) v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y) v(xdut.va)
 tran 20n 1.835m 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt v(xm) v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y)
+wrdata ripple.txt v(xm) v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y) v(xdut.va)
 .endc
 .end

@@ -1,17 +1,4 @@
-* stab_ca: phase margin of vt_ca's feedback loop, closed, with its real loads
-*
-* The loop is broken between the OTA's output (oo) and CAO (the feedback network and the load)
-* by Middlebrook's double injection: a 0 V source VPR in series (voltage injection) and a
-* current source IINJ into CAO (current injection), one at a time, each AC 1 in its own .ac run.
-* Tv = -v(oo)/v(cao); Ti = -i_y/i_x with i_y = -i(VPR) (from the OTA into CAO) and
-* i_x = 1 - i(VPR) (on into the network and load); T = (Tv Ti - 1)/(Tv + Ti + 2), exact for a
-* bilateral loop. Surroundings as in operation, TEST = 0: the sense electrode 0.3 pF to an AC
-* ground plus 50 fF of wire at SENSE, CT's free plate on VCM; the real differentiator (vt_diff, its
-* own 1 uA bias sink, DO loaded by the limiter's 0.55 pF) plus 50 fF at CAO; VCM from the bias block's model,
-* TONE parked at VCM through the tester's 1 kOhm, IB sunk by 1 uA.
-* Printed: ugf_hz (|T| = 1), pm_deg (180 + phase of T there), t_f0_db (loop gain at f0),
-* gbw_hz (the OTA's open-loop gain-bandwidth, |A| x f at 1 MHz, A = -v(oo)/v(inn) in run 1).
-* the block is instanced by its halves, so its file is included here
+* vt_ca loop stability
 .include $ROOT/spice/vt_ca.spice
 VDD vdd 0 {vdd}
 IIB ib 0 1u
@@ -27,9 +14,9 @@ CWS sense 0 50f
 XA vdd 0 vcm inn oo ib vt_ca_ota
 VPR cao oo DC 0 AC 1
 IINJ 0 cao DC 0 AC 0
-XN vdd 0 sense tone test vcm inn cao ib vt_ca_net
+XN vdd 0 sense tone test vcm inn cao ib 0 vt_ca_net
 IIB2 ib2 0 1u
-XDIF vdd 0 cao vcm do ib2 vt_diff
+XDIF vdd 0 cao vcm do ib2 vdd vt_diff
 CDO do 0 0.55p
 CWC cao 0 50f
 .control

@@ -1,31 +1,35 @@
-* startrest: start-up from rest, released at 1 nm; the envelope grows (DR5)
-*
-* The whole chip sustains the resonator released with full velocity at 1 nm, about the thermal
-* motion's order, for 100 cycles.  Run with mismatch samples (30 seeds at tt and ss_cold) by the
-* review configuration.  Printed: pk_first_nm and pk_last_nm (half the displacement's peak-to-peak
-* in cycles 2 to 4 and in cycles 97 to 100) and growth, their ratio (> 1: the envelope grows).
-* Fixed step: trap, 20 ns maximum; reltol 1e-4 from the header.
+* startrest: start from rest at 1 nm
 .include $ROOT/benches/resonator.spice
 .include $ROOT/spice/viotick.spice
 
+* supply through 1 Ohm, rotor at 5 V
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
 VROT rot 0 5
+
+* resonator released at 1 nm
 XRES act sense rot xm vt_resonator x0=1e-9
 XDUT vdd 0 sense act tone test clk viotick
 * a first guess for VCM's slow filter node: without it the operating point can fall back to a
 * transient one that leaves VCM and the charge amplifier unsettled
 .nodeset v(xdut.vcm)={0.47*vdd}
+
+* tester: TEST low, TONE at VCM's level
 VTST tst 0 0
 RTST tst test 1k
 VTON ton 0 {0.47*vdd}
 RTON ton tone 1k
+* counter's clock load
 CCLK clk 0 20f
 
 .control
 set num_threads=1
+
+* run 100 cycles
 save v(xm)
 tran 20n 3.06m 0 20n
+
+* take the swing in cycles 2 to 4 and 97 to 100
 meas tran pah max v(xm) from=30.5u to=122u
 meas tran pal min v(xm) from=30.5u to=122u
 meas tran pbh max v(xm) from=2.96m to=3.06m

@@ -1,1 +1,1 @@
-"""Viotick measurement code: what the ngspice decks cannot print themselves."""
+"""Viotick measurement code"""

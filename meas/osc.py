@@ -1,13 +1,9 @@
-"""Oscillator measurements on sampled waveforms (numpy, scipy).
-
-Every function raises MeasureError when its input cannot give an honest figure: too few samples or
-cycles, non-finite values, a time axis that does not increase.  Nothing here returns a default.
-"""
+"""Oscillator measurements on sampled waveforms"""
 import numpy as np
 
 
 class MeasureError(ValueError):
-    """The waveform cannot give the figure asked for."""
+    """The waveform cannot give an honest figure: every function raises this, never a default."""
 
 
 def _check(t, x, least=4):
@@ -176,6 +172,11 @@ def read_table(path, names):
         raise MeasureError(f"garbled table {path}: {e}") from e
     if data.size == 0 or data.shape[1] != len(head):
         raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(head)} names")
+    # drop a row whose time repeats the one before: wrdata's printed digits can merge two steps
+    # less than 1e-13 s apart; time that runs backwards still fails in every measurement
+    if "time" in [h.lower() for h in head]:
+        t = data[:, [h.lower() for h in head].index("time")]
+        data = data[np.concatenate(([True], np.diff(t) != 0))]
     cols = {h.lower(): data[:, i] for i, h in enumerate(head)}
     out = {}
     for n in ["time"] + list(names):

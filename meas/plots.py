@@ -1,9 +1,4 @@
-"""The datasheet's plots, drawn from the tables that the benches wrote (ngspice wrdata).
-
-    python3 -m meas.plots startup RUN_DIR OUT.png    displacement after release at 0.2 um
-    python3 -m meas.plots envelope RUN_DIR OUT.png   envelopes after release at 1.0 and 2.0 um
-
-RUN_DIR is a bench's run folder (signoff sim ... --out DIR puts it at DIR/spec/BENCH/CORNER)."""
+"""Datasheet plots"""
 import os
 import sys
 
@@ -15,6 +10,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 from meas import osc  # noqa: E402
 
 F0 = 32768.0
+USAGE = """
+    python3 -m meas.plots startup RUN_DIR OUT.png    displacement after release at 0.2 um
+    python3 -m meas.plots envelope RUN_DIR OUT.png   envelopes after release at 1.0 and 2.0 um
+
+RUN_DIR is a bench's run folder (signoff sim ... --out DIR puts it at DIR/spec/BENCH/CORNER)."""
 
 
 def startup(run_dir, out):
@@ -50,7 +50,7 @@ def envelope(run_dir, out):
 def main(argv):
     plots = {"startup": startup, "envelope": envelope}
     if len(argv) != 3 or argv[0] not in plots:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         plots[argv[0]](argv[1], argv[2])

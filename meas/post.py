@@ -1,10 +1,4 @@
-"""Figures that the transient benches cannot print themselves, read from the table that the deck
-wrote into $SIGNOFF_DIR (ngspice wrdata with wr_singlescale and wr_vecnames).
-
-    python3 -m meas.post freq|envelope|ripple
-
-Each prints `name = number` lines.  Any input that cannot give an honest figure (a missing or
-garbled table, too few cycles) ends the run with an error and exit status 1, never a figure."""
+"""Transient bench figures"""
 import os
 import sys
 
@@ -17,6 +11,7 @@ F0 = 32768.0
 
 
 def _table(name, cols):
+    """The deck's wrdata table in $SIGNOFF_DIR."""
     d = os.environ.get("SIGNOFF_DIR")
     if not d:
         raise MeasureError("SIGNOFF_DIR is not set")
@@ -68,16 +63,18 @@ def _cycle_mean(t, x):
 
 
 def _delay(t, a, b, edge):
-    """Mean delay from each crossing of a through 0 to the next crossing of b through 0 (same edge),
-    taken only where that next crossing comes within a quarter period."""
+    """Mean signed delay from each crossing of a through 0 to the nearest crossing of b through 0
+    (same edge) within a quarter period: an offset limiter can trip before its input's mean."""
     ta, tb = osc.crossings(t, a, 0.0, edge), osc.crossings(t, b, 0.0, edge)
     d = []
     for x in ta:
-        nxt = tb[tb >= x]
-        if nxt.size and nxt[0] - x < 0.25 / F0:
-            d.append(nxt[0] - x)
+        if tb.size == 0:
+            break
+        k = np.argmin(np.abs(tb - x))
+        if abs(tb[k] - x) < 0.25 / F0:
+            d.append(tb[k] - x)
     if len(d) < 5:
-        raise MeasureError(f"only {len(d)} {edge} edges follow their input within a quarter period")
+        raise MeasureError(f"only {len(d)} {edge} edges lie within a quarter period of their input")
     return float(np.mean(d))
 
 
@@ -125,7 +122,8 @@ def ripple(tab):
     vcm = tab["v(xdut.vcm)"]
     nodes = (("rip_vcm_uv", vcm, 1e6), ("rip_cao_uv", tab["v(xdut.cao)"] - vcm, 1e6),
              ("rip_do_uv", tab["v(xdut.do)"] - vcm, 1e6),
-             ("rip_lim_uv", tab["v(xdut.xlim.x)"] - tab["v(xdut.xlim.y)"], 1e6))
+             ("rip_lim_uv", tab["v(xdut.xlim.x)"] - tab["v(xdut.xlim.y)"], 1e6),
+             ("rip_va_uv", tab["v(xdut.va)"], 1e6))
     for name, x, scale in nodes:
         out[name] = scale * osc.harmonic_residual_pp(t, x, x_on).max()
         out[name.replace("_uv", "_floor_uv")] = \
@@ -164,11 +162,13 @@ BENCHES = {
     "envelope": (("envelope1.txt", "envelope2.txt"),
                  (["v(xm)"], ["v(xm)", "v(xdut.cao)", "v(xdut.vcm)", "v(xdut.do)"]), envelope),
     "testmode": ("testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"], testmode),
-    "ripple": ("ripple.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"], ripple),
+    "ripple": ("ripple.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)",
+                              "v(xdut.va)"], ripple),
 }
 
 
 def main(argv):
+    """Print `name = number` lines; a table that cannot give an honest figure exits 1."""
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m meas.post {'|'.join(BENCHES)}", file=sys.stderr)
         return 2

@@ -1,17 +1,7 @@
-* vt_buf: Viotick's actuation buffer, a PMOS lvt source follower DG -> ACT.
-*
-* M1 sits in its own well with body on its source (ACT): no body effect, gain ~0.97.
-* Class A with matched edges: the source MS gives I = 2.8 uA (2.8x the IB diode), which sets the
-* rising slew I/C; M1's drain current is limited by ML to 2 I, so the falling slew is (2I - I)/C,
-* the same.  Both edges slew-limited at the same rate, their centres match by ratio.
-* 10-90 % = 0.8 x 0.81 V x 0.37 pF / 2.8 uA = 86 ns at 1.98 V (<= 0.1 us).
-* ML's gate line: a 0.25 uA PMOS copy into an NMOS diode; ML = 12 x that diode's width, trimmed
-* in lim_tran so that the falling 10-90 % time equals the rising one at tt (the narrow lvt copy
-* runs above its nominal ratio).
-* Mean current: 1 (IB diode) + 2.8 + 0.25 = 4 uA, plus vt_degain's ~0.7 uA: 3.7 uA measured at tt.
-* ACT rests at DG + Vsg (lvt: ~0.5 V): its top, 0.43 VDD + Vsg, stays 0.15 V under VDD at ss_cold.
-* Ports: VDD VSS DG ACT IB
+* Viotick actuation buffer
 .subckt vt_buf VDD VSS DG ACT IB
+* class A with matched edges: MS sources I = 2.8 uA (rising slew I/C); ML limits M1 to 2 I (falling
+* slew (2I - I)/C); 10-90 % = 0.8 x 0.81 V x 0.37 pF / 2.8 uA = 86 ns at 1.98 V
 XMB  IB  IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCB  IB  VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * MS: 2.8 uA source, L = 2 for ratio accuracy; weak inversion keeps vds_sat ~0.1 V

@@ -1,24 +1,7 @@
-* vt_ca: charge amplifier of the Viotick chain (sense electrode -> CAO).
-*
-* CAO - VCM = -Q/CF: the sensed charge over CF = 200 fF, +90 deg from the motional current at f0
-* (1/(w0 CF) = 24.3 MOhm). CF is shunted by a tracking MOS pseudo-resistor of 2.4 to 50 GOhm
-* (pole f0/100 down to ~16 Hz) that holds the input node INN at DC (DR6).
-* TEST = 0: SENSE -> INN through a transmission gate; CT (200 fF, matched to CF) has its free
-*           plate CTP on VCM.
-* TEST = 1: SENSE is parked on VCM, INN is cut from SENSE, CTP is driven from TONE (a tone centred
-*           on VCM): CAO - VCM = -(CT/CF)(TONE - VCM), gain 1.00 (DR7).
-* Ports: VDD VSS SENSE TONE TEST VCM CAO IB (IB: gate = drain of a PMOS diode to VDD; the bias
-*        block sinks ~1 uA out of it).
-* Currents: 1 uA diode + 2 uA tail + 4 uA second stage + ~0.1 uA pseudo-resistor bias by ratio;
-*        6.1 uA measured at tt (budget 8 uA); the TEST logic draws leakage only.
-* Supply rejection: the TEST drivers and the switches' wells run from a quiet local rail VQ (VDD
-*        through an RC), and the OTA's current-source gates from a filtered line PG (see below).
-* Split into vt_ca_ota (amplifier) and vt_ca_net (feedback, switches, pseudo-resistor) so that
-* benches/stab_ca.spice can break the loop between them; vt_ca is exactly these two instances.
-
-.subckt vt_ca VDD VSS SENSE TONE TEST VCM CAO IB
+* Viotick charge amplifier
+.subckt vt_ca VDD VSS SENSE TONE TEST VCM CAO IB RST
 XA VDD VSS VCM INN CAO IB vt_ca_ota
-XN VDD VSS SENSE TONE TEST VCM INN CAO IB vt_ca_net
+XN VDD VSS SENSE TONE TEST VCM INN CAO IB RST vt_ca_net
 .ends vt_ca
 
 * ---------------------------------------------------------------------------------------------
@@ -33,10 +16,8 @@ XMT   TAIL PG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 * tail 2 uA (2x the diode); weak inversion keeps its vds_sat near 0.1 V at ss_cold, 1.62 V
 XM1A  D1A  INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1B  D1B  INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* input pair, 1 uA each, W/L = 32: weak inversion, gm ~27 uS each; INN on the mirror's diode
-* side (inverting). Body on the common source TAIL, the pair in its own n-well: no body effect,
-* so |Vgs| is ~60 mV lower than with the well on VDD, which keeps the tail in saturation with
-* VCM = 0.76 V at VDD = 1.62 V, -40 C (DR3), and VDD ripple stays off the back gates.
+* input pair, 1 uA each, W/L = 32, weak inversion, gm ~27 uS; well on TAIL: no body effect,
+* which keeps the tail saturated with VCM at VA/2 at ss_cold (DR3, R3-9)
 XM3A  D1A  D1A  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3B  D1B  D1A  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror load, 1 uA each; L = 1 for matching and gain, small W keeps the mirror pole > 100 MHz
@@ -48,29 +29,30 @@ XM6   OUT  PG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd
 XCC   D1B  OUT  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRPG  IB   PG   VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
 XCPG  PG   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* the tail's and second stage's gate line PG: IB through ~0.9 MOhm, 1 pF to VDD (corner 170 kHz).
-* The IB pin tracks VDD only as well as its wire and sink capacitance to VSS allow against the
-* diode's gm (11 % at 10 MHz for 45 fF); filtered, PG holds Vsg through the supply's 5 ns edges
-* (CAO's supply transfer at 10 MHz from 52 to 13 mV/V)
-* Miller capacitor ~0.14 pF: GBW 14 to 22 MHz over corners (>= 8 MHz); the feedback loop
-* (beta = CF/(CF + CT + sense + wire) ~ 0.2) crosses at 2.7 to 3.9 MHz with PM > 80 deg, and its
-* gain at f0 is ~40 dB: lag at f0 ~ 0.6 deg
+* PG: IB through ~0.9 MOhm, 1 pF to the rail (170 kHz), so the sources' Vsg holds through the
+* supply's 5 ns edges
+* Miller capacitor ~0.14 pF: GBW 14 to 22 MHz; the feedback loop (beta ~0.2) crosses at 3 to
+* 6 MHz with PM > 75 deg, 40 dB at f0: ~0.6 deg of lag
 .ends vt_ca_ota
 
 * ---------------------------------------------------------------------------------------------
 * Feedback network, test switches and their drivers, pseudo-resistor.
-.subckt vt_ca_net VDD VSS SENSE TONE TEST VCM INN CAO IB
-XCF   CAO  INN  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* CF = 200 fF, one unit: the transimpedance 1/(w0 CF) = 24.3 MOhm at f0
-XCT   CTP  INN  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* CT = 200 fF, the same unit as CF (TEST gain CT/CF = 1.00); the bottom plate on CTP so
-* both capacitors' parasitic plate capacitance hangs on driven nodes, not on INN's ratio
+.subckt vt_ca_net VDD VSS SENSE TONE TEST VCM INN CAO IB RST
+XCF1  INN  CAO  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCF2  INN  CAO  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCF3  INN  CAO  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCF4  INN  CAO  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* CF: four 5 x 5 um units, 200 fF; 1/(w0 CF) = 24.3 MOhm at f0
+XCT1  INN  CTP  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT2  INN  CTP  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT3  INN  CTP  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCT4  INN  CTP  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* CT: four units like CF's (TEST gain CT/CF = 1.00), drawn in one common-centroid array; bottom
+* plates on CAO and CTP, so their parasitics hang on driven nodes
 XPR   VDD  VSS  IB   VCM  INN  CAO  vt_ca_pr
 * tracking pseudo-resistor across CF
-* ---- quiet rail VQ for the TEST drivers and the switches' wells: VDD through ~0.9 MOhm and
-* ~10 pF to VSS (corner ~17 kHz).  A gate or well at VDD couples the supply's ripple into INN:
-* 2 fF of an on NMOS switch's gate at VDD is 1 % of CF, 10 mV at CAO per volt on VDD.  Only
-* leakage flows from VQ, and a TEST edge draws a few fF's charge.
+* ---- quiet rail VQ for the TEST drivers and the switches' wells: the rail through ~0.9 MOhm into
+* ~10 pF (17 kHz); 2 fF of switch gate on the supply would put 1 % of its ripple on CF
 XRQ   VDD  VQ   VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
 XCQ1  VSS  VQ   VSS  VSS  sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCQ2  VSS  VQ   VSS  VSS  sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -83,8 +65,8 @@ XI2N  TI   TB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XI2P  TI   TB   VQ   VQ   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * minimum inverters: they drive a few fF of switch gates; 2:1 P:N for a mid-rail trip point
 * ---- S1: SENSE -> INN, on when TEST = 0
-XS1N  SENSE TB  INN  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1P  SENSE TI  INN  VQ   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1N  SENSE TB  INN  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1P  SENSE TI  INN  VQ   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ~10 kOhm at VCM: its pole with the 0.35 pF electrode is > 40 MHz, clear of the loop's
 * crossover; equal junctions to VSS and VDD at INN ~ VDD/2 cancel their gmin currents (DR6)
 * ---- S3: SENSE -> VCM, on when TEST = 1 (parks the electrode, DR7)
@@ -92,31 +74,37 @@ XS3N  SENSE TI  VCM  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XS3P  SENSE TB  VCM  VQ   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum: only holds DC; its ~30 kOhm is far below 1/(w0 0.35 pF) = 14 MOhm
 * ---- S2: CTP -> VCM, on when TEST = 0
-XS2N  CTP  TB   VCM  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2P  CTP  TI   VCM  VQ   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2N  CTP  TB   VCM  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2P  CTP  TI   VCM  VQ   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CT then loads INN like a grounded cap; ~10 kOhm keeps its pole with CT above 50 MHz
 * ---- S4: CTP -> TONE, on when TEST = 1
-XS4N  CTP  TI   TONE VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4P  CTP  TB   TONE VQ   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4N  CTP  TI   TONE VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4P  CTP  TB   TONE VQ   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ~10 kOhm in series with CT: 0.02 deg and 1e-5 of gain at f0 (1/(w0 CT) = 24 MOhm)
+* ---- power-on reset: INN to CAO through two small series PMOS while RST is high; small, so
+* the release leaves about 1 fC on INN; INN's device in VCM's well like the pseudo-resistor's
+XRIN  RSB  RST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRIP  RSB  RST  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSRA  RM   RSB  INN  VCM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSRB  RM   RSB  CAO  CAO  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_ca_net
 
 * ---------------------------------------------------------------------------------------------
-* Tracking pseudo-resistor INN -- CAO (DR6).
-* MA (INN -> X) and MB (CAO -> X) are back-to-back PMOS in weak inversion, each in its own well
-* tied to its outer terminal, each gate held a fixed Vb below its outer terminal: GA = VCM - Vb
-* (INN sits at VCM), GB = CAO - Vb, moving with CAO. Vb is the |Vgs| of a replica diode at
-* IREF, so each device's saturation current is IS = IREF x (its W/L)/(replica's W/L), ~14 pA.
-* Whichever way CAO swings, the device whose outer terminal is the higher one carries IS
-* (saturated, Vgs fixed) and the other is driven harder; so R = 2 Ut/IS at zero and V/IS at V:
-* ~3 GOhm at 0 rising to ~40 GOhm at +-0.55 V, the same both ways.
-* GA comes from a copy of VCM that draws no current from it: follower MFA (gate on VCM) and
-* diode MDA at the same current density give QA = VCM, then the replica MRA gives GA = QA - Vb.
-* GB comes from the replica MRB hung from CAO itself (the OTA's output supplies IREF).
+* Tracking pseudo-resistor INN -- CAO (DR6)
+* MA and MB back to back in weak inversion, each gate a replica's Vb below its outer node (GA from
+* a current-free copy of VCM, GB from CAO): IS = IREF x unit ratio, R = 2 Ut/IS at 0 and V/IS at
+* V, ~3 GOhm at 0 to ~40 GOhm at +-0.55 V, the same both ways
 .subckt vt_ca_pr VDD VSS IB VCM INN CAO
 XMPU  NBD  IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * IU ~ 45 nA from the 1 uA diode (W/L 1/20 against 1): feeds the NMOS reference
-XMND  NBD  NBD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND1 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND2 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND3 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND4 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND5 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND6 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND7 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMND8 NBD NBD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS reference diode: 8 units of 1 x 4 um
 XMSA1 GA   NBD  SA1  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSA2 SA1  NBD  SA2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -128,29 +116,111 @@ XMSB2 SB1  NBD  SB2  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XMSB3 SB2  NBD  SB3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB4 SB3  NBD  SB4  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB5 SB4  NBD  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* IREF sinks: five units in series against eight in parallel, IREF = IU/40 by unit count
-* (the stack gives ~IU/35, ~1.3 nA); separate instances for GA and GB
+* IREF sinks: five units in series against eight in parallel, IU/40 by count (~1.3 nA)
 XMPP  PA   IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * IU into the VCM copy: MFA takes IU - IREF (~34 IREF), MDA and MRA take IREF
-XMFA  VSS  VCM  PA   PA   sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=33 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* follower: 33 units against one of MDA: equal current density at the measured IU/IREF of ~35;
-* L = 8 so that its larger Vds (DIBL) moves its |Vgs| by < 2 mV
+XMFA1 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA2 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA3 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA4 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA5 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA6 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA7 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA8 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA9 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA10 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA11 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA12 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA13 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA14 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA15 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA16 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA17 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA18 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA19 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA20 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA21 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA22 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA23 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA24 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA25 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA26 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA27 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA28 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA29 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA30 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA31 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA32 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA33 VSS VCM PA PA sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower: 33 units against MDA's one, equal current density; L = 8 for low DIBL
 XMDA  QA   QA   PA   PA   sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * diode: gives back the follower's |Vgs|, so QA = VCM, now with IREF of drive
-XMRA  GA   GA   QA   QA   sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRB  GB   GB   CAO  CAO  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replicas at IREF: Vb = |Vgs|; 28 units of the pseudo-resistor's own 1 x 20 um device against
-* its 4 in series: IS = IREF/112 (~10 pA) by unit count, the same at every corner
-XMA1  XA1  GA   INN  INN  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2  XA2  GA   XA1  INN  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA3  XA3  GA   XA2  INN  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA4  X    GA   XA3  INN  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA1 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA2 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA3 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA4 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA5 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA6 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA7 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA8 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA9 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA10 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA11 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA12 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA13 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA14 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA15 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA16 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA17 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA18 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA19 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA20 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA21 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA22 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA23 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA24 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA25 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA26 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA27 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA28 GA GA QA QA sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB1 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB2 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB3 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB4 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB5 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB6 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB7 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB8 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB9 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB10 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB11 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB12 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB13 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB14 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB15 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB16 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB17 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB18 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB19 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB20 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB21 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB22 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB23 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB24 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB25 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB26 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB27 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRB28 GB GB CAO CAO sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replicas at IREF: 28 units of the halves' own 1 x 20 um device against 4 in series: IS =
+* IREF/112 (~10 pA); separate instances, so a mismatch sample draws each unit
+XMA1  XA1  GA   INN  VCM  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2  XA2  GA   XA1  VCM  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA3  XA3  GA   XA2  VCM  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA4  X    GA   XA3  VCM  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1  XB1  GB   CAO  CAO  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2  XB2  GB   XB1  CAO  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3  XB3  GB   XB2  CAO  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4  X    GB   XB3  CAO  sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pseudo-resistor halves, each four 1 x 20 um lvt PMOS in series (W/L 1/80): so weak that Vb stays
-* >= 0.09 V at ff_hot, keeping the replica diode's Vds above 3 Ut (saturated like the halves);
-* long for low DIBL. Wells on INN and CAO: no junction on INN has a bias across it (no gmin
-* or leakage current into the input node)
+* halves: four 1 x 20 um lvt PMOS in series (W/L 1/80), so Vb stays >= 0.09 V at ff_hot. MA's well on VCM, where INN sits: INN's junctions see only the OTA's
+* offset, and the well's own junction to the substrate hangs on driven VCM; MB's well on CAO
 .ends vt_ca_pr

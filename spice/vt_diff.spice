@@ -1,21 +1,7 @@
-* vt_diff: inverting RC differentiator of the Viotick chain, with its R1 C1 lag cancelled at f0.
-*
-* DO - VCM = -j G (CAO - VCM) at f0 = 32.768 kHz, G = w0 R2 C1 (1 - a) = 0.84 at tt.
-* CAO -> R1 -> C1 -> INN (OTA - input); R2 (8 res_high_po segments, DR11) from DO to INN.
-* R1 C1 puts the network's pole near 25 f0, where the OTA's loop is stable (DR2); its lag at f0,
-* theta = w0 R1 C1 = 2.2 deg, is cancelled by feeding the OTA's + input (INP) with
-* VCM + a (CAO - VCM), a = 1/33 = G theta, from a MIM capacitive divider held at VCM by a
-* pseudo-resistor. Then DO - VCM = (a - 1) j G (CAO - VCM): -90 deg at f0, with no trim; about half of
-* the cancelled lag comes back at the R, C corners (a is a ratio, theta follows R C).
-* OTA: two-stage Miller, PMOS lvt input pair, NMOS mirror load, NMOS common-source second stage
-* with a PMOS current-source load; every current is mirrored from the IB diode (1 uA in):
-* 1 uA diode + 2 uA tail + 3 uA second stage = 6 uA at tt.
-* Split into vt_diff_ota and vt_diff_net so that benches/stab_diff.spice can break the loop
-* between them with a probe; vt_diff is exactly these two instances.
-
-.subckt vt_diff VDD VSS CAO VCM DO IB
+* Viotick differentiator
+.subckt vt_diff VDD VSS CAO VCM DO IB RSTB
 XA VDD VSS INP INN DO IB vt_diff_ota
-XN CAO VCM INP INN DO VSS vt_diff_net
+XN CAO VCM INP INN DO VSS RSTB vt_diff_net
 .ends vt_diff
 
 * ---------------------------------------------------------------------------------------------
@@ -50,7 +36,7 @@ XCPG  PG   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends vt_diff_ota
 
 * ---------------------------------------------------------------------------------------------
-.subckt vt_diff_net CAO VCM INP INN DO VSS
+.subckt vt_diff_net CAO VCM INP INN DO VSS RSTB
 * all resistors res_high_po w = 0.35 um: about 1 kOhm per um of length, body on VSS
 XR1   CAO  NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=62
 * R1 = 62 kOhm: R1 C1 pole near 26 f0 (0.85 MHz), lag at f0 theta = 2.2 deg, cancelled below;
@@ -73,7 +59,7 @@ XR2H  N2G  INN VSS sky130_fd_pr__res_high_po w=0.35 l=175
 * This one draws 1.6 nA at 0.51 V of CAO swing; MIM ratios track over process and temperature.
 XCA   CAO  INP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * CA about 32 fF, the smallest unit that keeps the ratio's edge error near 1 %
-XCB   INP  VCM sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCB   INP  VCM sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 * CB about 0.97 pF: with the input pair's gate (~20 fF) a = 1/33 = G theta, set so that the phase
 * at f0 is -90.0 deg at tt (benches/diff_ac.spice)
 XMPA  INP  INP NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,4 +67,8 @@ XMPB  VCM  VCM NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * pseudo-resistor holds INP's DC at VCM: two back-to-back diode PMOS, > 10 GOhm near zero bias,
 * so the fraction's corner (below 10 mHz) adds no phase; the well sits on VCM, so the junction
 * at INP has no bias across it and leaks nothing onto the node
+* power-on reset: INP and NPA shorted to VCM while RSTB is low; lvt for on-resistance at ss_cold,
+* in the pseudo-resistor's well, so INP gains no new junction with a bias across it
+XSPA  INP  RSTB NPA VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSPB  NPA  RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_diff_net

@@ -1,78 +1,52 @@
-* vt_lim: Viotick's continuous-time hard limiter.  AC-coupled, self-biased at its trip point (DR5).
-*
-* DO -> CC -> X and VCM -> CY -> Y: both inputs are held at VCM by matched symmetric pseudo-resistors,
-* so at rest the limiter sits at its own trip point whatever the DC offsets of the stages before,
-* and in operation it trips at DO's mean (the sine is symmetric about the pseudo-resistors' node, and
-* a symmetric pseudo-resistor rectifies next to nothing: about 20 uV of shift for 0.6 V).  Y sees
-* VCM's ripple through CY as X sees it through DO, so VCM ripple is common mode.
-* Gain: four fully differential stages (PMOS lvt pair, NMOS diode load with a cross-coupled NMOS pair
-* at 0.65 of the diode's width: gain ~3 each, time constant ~5 ns, outputs at an NMOS Vgs,
-* VSS-referenced; fully differential, so the large-signal swing is symmetric and each stage trips at
-* its balance; stages 2 to 4 AC-coupled from the stage before, so no stage's offset rails another), a differential-to-single-ended stage (gain ~3, swing +-0.6 V about its balance),
-* then the output inverter, AC-coupled and self-biased through pseudo-resistors from LO, so LO rests
-* at the inverter's trip point.  ~300 of VSS-referenced gain ahead of the inverter divides its
-* VDD-tracking trip point, input-referred.
-* Every tail is mirrored from the IB diode (vt_bias sinks ~1 uA): IB 1 + tails 1 + 0.5 + 0.5 + 0.5 + 2
-* = 5.5 uA at tt, plus the output inverters' current.  Not solved yet: I5 swings +-0.5 V about the
-* inverters' trip point, which leaves their lvt PMOS or NMOS partly on in each half cycle (static
-* current 1.4 uA at tt, ~8 uA at ff_hot); at rest both inverters sit at their trip points (~21 uA
-* at tt, 34 uA at ff_hot) until the oscillation starts.
-* Non-inverting: LO high when DO - VCM > 0.  CLK is a separately buffered copy for the counter.
-* Ports: VDD VSS DO VCM LO CLK IB
-.subckt vt_lim VDD VSS DO VCM LO CLK IB
-* ---- bias: IB diode (lvt keeps the IB pin >= 0.6 V at ss_cold); 0.2 pF to VDD so VDD ripple
-* leaves the tails' Vsg alone
-XMB   IB   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCB   IB   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Viotick limiter
+.subckt vt_lim VDD VA VSS DO VCM LO CLK IB RSTB
+* ---- bias on VA: IB diode (lvt keeps the IB pin >= 0.6 V at ss_cold); 0.2 pF to VA holds the
+* tails' Vsg through the rail's ripple
+XMB   IB   IB  VA VA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCB   IB   VA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ---- input coupling: CC ~0.5 pF is DO's whole load (the plan's budget: <= 0.5 pF); CY matches it
 XCC   DO   X   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 XCY   VCM  Y   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-* pseudo-resistors: two diode PMOS back to back, well on their middle node so the pair is
-* symmetric end for end; tens of GOhm near 0 V at every corner: CC corner ~10 Hz, ~0.02 deg at f0.
-* L = 4, not 20: their gate capacitance bridges X to VCM, and at L = 20 it fed 0.3 mV p-p of DO
-* into VCM; at L = 4, 80 uV (0.6 nA at f0)
+* pseudo-resistors: diode PMOS back to back, well on the middle node; tens of GOhm near 0 V.
+* L = 4, not 20: their gate capacitance bridges X to VCM (80 uV p-p of DO onto VCM at L = 4)
 XPX1  X    X   NPX NPX sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX2  VCM  VCM NPX NPX sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPY1  Y    Y   NPY NPY sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPY2  VCM  VCM NPY NPY sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- stage 1: 1 uA tail; pair W/L 4/1 in weak inversion (gm ~14 uS), L = 1 for offset; the pair's
-* well on its common source S1, not VDD: X and Y are held only by pseudo-resistors, and a well on VDD
-* couples the supply's ripple onto them through the gate-to-body capacitance
-XT1   S1   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- stage 1: 1 uA tail; pair 4/1 in weak inversion (gm ~14 uS); well on its common source S1,
+* since X and Y are held only by pseudo-resistors
+XT1   S1   IB  VA VA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1X  A1X  X   S1  S1  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP1Y  A1Y  Y   S1  S1  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* load: diode 1/0.5 with a cross-coupled 0.65/0.5 (ratio 0.65 < 1: no latch at any corner);
-* L = 0.5 keeps the nodes light (each stage's lag at f0 ~0.06 deg)
-XD1X  A1X  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1Y  A1Y  A1Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK1X  A1X  A1Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XK1Y  A1Y  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-* ---- stages 2 to 4: 0.5 uA tails; pair 2/0.5 (light nodes, ~12 fF); same load ratio.  Each is
-* AC-coupled from the stage before (see the coupling block below) and its pair's well is on its
-* common source: a stage's offset then reaches only the next stage, never the third (with every
-* stage DC-coupled, 2 to 20 mV of mismatch offset in one stage railed the next two, and from rest
-* the limiter's gain fell from ~13000 to ~0.001 in most mismatch samples)
-XT2   S2   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load: diode 2/1 with a cross-coupled 1/1, ratio 0.5, gain ~2; in weak inversion a few mV of
+* mismatch lifts the ratio, and at 0.65 with 0.2 um2 devices stages latched at ss_cold
+XD1X  A1X  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1Y  A1Y  A1Y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XK1X  A1X  A1Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK1Y  A1Y  A1X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- stages 2 to 4: 0.5 uA tails; pair 2/0.5; load 1.3/1 with 0.65/1, ratio 0.5. Each is
+* AC-coupled from the stage before, so a stage's offset reaches only the next stage
+XT2   S2   IB  VA VA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2X  A2X  B1X S2  S2  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2Y  A2Y  B1Y S2  S2  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2X  A2X  A2X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XD2Y  A2Y  A2Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XK2X  A2X  A2Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK2Y  A2Y  A2X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT3   S3   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2X  A2X  A2X VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XD2Y  A2Y  A2Y VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XK2X  A2X  A2Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XK2Y  A2Y  A2X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XT3   S3   IB  VA VA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3X  A3X  B2X S3  S3  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP3Y  A3Y  B2Y S3  S3  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD3X  A3X  A3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XD3Y  A3Y  A3Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XK3X  A3X  A3Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK3Y  A3Y  A3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT4   S4   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3X  A3X  A3X VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XD3Y  A3Y  A3Y VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XK3X  A3X  A3Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XK3Y  A3Y  A3X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XT4   S4   IB  VA VA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP4X  A4X  B3X S4  S4  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4Y  A4Y  B3Y S4  S4  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD4X  A4X  A4X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XD4Y  A4Y  A4Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XK4X  A4X  A4Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK4Y  A4Y  A4X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD4X  A4X  A4X VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XD4Y  A4Y  A4Y VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XK4X  A4X  A4Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XK4Y  A4Y  A4X VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 * ---- interstage coupling: AkX, AkY -> 0.1 pF MIM -> BkX, BkY (k = 1 to 3); each B node is held
 * at VBL by a pseudo-resistor (two small diode PMOS back to back, well on their middle node;
 * tens of GOhm near 0 V: the coupling's corner ~10 Hz adds ~0.05 deg of lead at f0).  0.1 pF
@@ -107,9 +81,9 @@ XCBL  VBL  VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * the stage's gain is ~3 with R5/2 C near 10 MHz (a bare mirror output: gain 16, 1.4 deg at f0)
 * tail 2 uA (2x the diode): the single-ended stage drives CC5 and R5, ~10x the interstage nodes;
 * pair 2/0.5 as in stages 2 to 4; mirror 1/1 at 1 uA each, L = 1 for ratio accuracy at the balance
-XT5   S5   IB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP5X  O5   A4X S5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP5Y  D5   A4Y S5  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5   S5   IB  VA VA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5X  O5   A4X S5  VA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP5Y  D5   A4Y S5  VA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5Y  D5   D5  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5X  O5   D5  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR5   O5   D5  VSS sky130_fd_pr__res_high_po w=0.35 l=590
@@ -128,7 +102,38 @@ XPG2  I5   I5  NPG NPG sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 * discharges a divider to VSS; the ratio puts the trip point near VDD/2, where VMF sits
 XNLO  LO   I5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPLO  LO   I5  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-* CLK: its own identical inverter from I5 (same sign as LO), into the counter's ~20 fF
+* CLK: its own inverter from I5 (same sign as LO), on VK, into the counter's ~20 fF
 XNCK  CLK  I5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPCK  CLK  I5  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XPCK  CLK  I5  VK  VK  sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* CLK's local rail VK: VDD through ~200 kOhm into ~20 pF (4 us), so its trip point stays off the
+* supply's ripple; its edges draw ~15 nA on average, a few mV of drop
+XRK   VDD  VK   VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XCK   VSS  VK   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- power-on reset: while RSTB is low, each pseudo-resistor is shorted through its own well node,
+* so X, Y, the B nodes and VBL sit at VCM;
+* lvt 0.42/0.35 switches, in the pseudo-resistors' wells: no new junction with a bias across it
+XSX1  X    RSTB NPX NPX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2  VCM  RSTB NPX NPX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSY1  Y    RSTB NPY NPY sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSY2  VCM  RSTB NPY NPY sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1XA B1X  RSTB Q1X Q1X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1XB VBL  RSTB Q1X Q1X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1YA B1Y  RSTB Q1Y Q1Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1YB VBL  RSTB Q1Y Q1Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2XA B2X  RSTB Q2X Q2X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2XB VBL  RSTB Q2X Q2X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2YA B2Y  RSTB Q2Y Q2Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2YB VBL  RSTB Q2Y Q2Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3XA B3X  RSTB Q3X Q3X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3XB VBL  RSTB Q3X Q3X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3YA B3Y  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3YB VBL  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSVA  VCM  RSTB QV  QV  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSVB  VBL  RSTB QV  QV  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output stage: I5 and VMF tied to VCM, near the inverters' trip, through pairs around their own
+* middle node; gates on RSTB stay 0.4 V or more above both nodes, so the pairs leak nothing
+XSI1  I5   RSTB QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSI2  VCM  RSTB QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSM1  VMF  RSTB QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSM2  VCM  RSTB QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_lim

@@ -1,6 +1,4 @@
-"""Tests of the measurement code (meas/osc.py, meas/post.py): signals with known answers, tight
-enough to catch a factor of 2 or a swapped edge or sign; worst-picking in both orders; missing and
-garbled input, which must fail."""
+"""Measurement code tests"""
 import os
 
 import numpy as np
@@ -150,20 +148,34 @@ def test_read_table_missing_and_garbled(tmp_path):
         osc.read_table(p, ["v(b)"])
 
 
+def test_read_table_repeated_time_dropped_backward_time_fails(tmp_path):
+    p = tmp_path / "r.txt"
+    p.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n3e-9 5\n")
+    tab = osc.read_table(p, ["v(a)"])
+    assert list(tab["time"]) == [0, 1e-9, 2e-9, 3e-9]
+    assert list(tab["v(a)"]) == [1, 2, 4, 5]
+    p.write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n3e-9 4\n4e-9 5\n")
+    tab = osc.read_table(p, ["v(a)"])
+    with pytest.raises(MeasureError):
+        osc.crossings(tab["time"], tab["v(a)"], 2.5, "rise")
+
+
 # ---- post, end to end on synthetic tables ----------------------------------------------------
 
-def test_post_freq_known_error(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("d_rise, d_fall", [(30e-9, 40e-9), (-20e-9, 60e-9)])
+def test_post_freq_known_error(tmp_path, monkeypatch, capsys, d_rise, d_fall):
     f_osc, f_tw = F0 * (1 + 12e-6), F0 * (1 - 1.5e-6)
     t = np.arange(0.0, 201.5 / F0, 20e-9)
     w = 2 * np.pi * f_osc * t
     xm, xt = 1.5 * np.sin(w), 1.5 * np.sin(2 * np.pi * f_tw * t)
     vcm = np.full_like(t, 0.85)
     do = vcm - 0.003 - 0.4 * np.cos(w)  # the differentiator's output: -90 deg from velocity, 3 mV low
-    # LO follows DO's crossings 30 ns later on the rise and 40 ns on the fall, with 2 ns edges
+    # LO crosses d_rise after DO's rising crossings and d_fall after its falling ones (a negative
+    # delay: before), with 2 ns edges
     tr = osc.crossings(t, do - vcm + 0.003, 0, "rise")
     tf = osc.crossings(t, do - vcm + 0.003, 0, "fall")
-    bp = sorted([(x + 30e-9 - 1e-9, 0.0) for x in tr] + [(x + 30e-9 + 1e-9, 1.8) for x in tr]
-                + [(x + 40e-9 - 1e-9, 1.8) for x in tf] + [(x + 40e-9 + 1e-9, 0.0) for x in tf])
+    bp = sorted([(x + d_rise - 1e-9, 0.0) for x in tr] + [(x + d_rise + 1e-9, 1.8) for x in tr]
+                + [(x + d_fall - 1e-9, 1.8) for x in tf] + [(x + d_fall + 1e-9, 0.0) for x in tf])
     lo = np.interp(t, [b[0] for b in bp], [b[1] for b in bp])
     act = 0.2 + 0.6 * lo / 1.8
     write_table(tmp_path / "freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"],
@@ -173,8 +185,8 @@ def test_post_freq_known_error(tmp_path, monkeypatch, capsys):
     out = dict(l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())
     assert float(out["err_ppm"]) == pytest.approx(13.5, abs=0.05)
     assert float(out["twin_err_ppm"]) == pytest.approx(-1.5, abs=0.05)
-    assert float(out["lim_delay_rise_ns"]) == pytest.approx(30, abs=2)
-    assert float(out["lim_delay_fall_ns"]) == pytest.approx(40, abs=2)
+    assert float(out["lim_delay_rise_ns"]) == pytest.approx(1e9 * d_rise, abs=2)
+    assert float(out["lim_delay_fall_ns"]) == pytest.approx(1e9 * d_fall, abs=2)
     assert float(out["do_offset_mv"]) == pytest.approx(-3.0, abs=0.1)
 
 
@@ -251,9 +263,11 @@ def test_post_ripple_known_deviation(tmp_path, monkeypatch, capsys):
     cao = vcm + 0.38 * np.cos(w) + rip
     do = vcm + 0.3 * np.sin(w) + 10 * rip
     x = 0.85 + 0.3 * np.sin(w) + 10 * rip
+    va = 1.74 + 30 * rip
     write_table(tmp_path / "ripple.txt",
-                ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)"],
-                [t, 1.4 * np.sin(w), clk, np.full_like(t, 1.8), vcm, cao, do, x, np.full_like(t, 0.85)])
+                ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)",
+                 "v(xdut.va)"],
+                [t, 1.4 * np.sin(w), clk, np.full_like(t, 1.8), vcm, cao, do, x, np.full_like(t, 0.85), va])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["ripple"]) == 0
     out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())}
@@ -264,4 +278,5 @@ def test_post_ripple_known_deviation(tmp_path, monkeypatch, capsys):
     assert out["rip_cao_uv"] == pytest.approx(400, rel=0.2)
     assert out["rip_do_uv"] == pytest.approx(4000, rel=0.2)
     assert out["rip_lim_uv"] == pytest.approx(4000 + 40, rel=0.2)
+    assert out["rip_va_uv"] == pytest.approx(12000, rel=0.2)
     assert out["rip_cao_floor_uv"] < 1

@@ -1,4 +1,4 @@
-"""The datasheet's plots draw from a bench's table, and fail on a missing one."""
+"""Datasheet plot tests"""
 import numpy as np
 
 from meas import plots

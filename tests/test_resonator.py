@@ -1,6 +1,4 @@
-"""The bench resonator's twin, rung down at the chip benches' step and reltol: its Q within 0.5 %
-of 2000 sqrt(300/T) and its frequency within 2 ppm of f0 (the frequency reference of every
-transient bench, design review DR9).  Runs ngspice; no kit models are needed."""
+"""Bench resonator twin tests"""
 import math
 import shutil
 import subprocess
@@ -30,6 +28,7 @@ def ringdown(tmp_path_factory):
 
 @pytest.mark.parametrize("temp_c", [-40, 27, 85])
 def test_twin_q_and_frequency(ringdown, temp_c):
+    """Q within 0.5 % of 2000 sqrt(300/T), frequency within 2 ppm of f0, at the benches' step."""
     tab = osc.read_table(ringdown / f"ringdown_{temp_c}.txt", ["v(xt)"])
     t, x = tab["time"], tab["v(xt)"]
     mids, pk = osc.cycle_peaks(t, x)

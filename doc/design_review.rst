@@ -1,0 +1,237 @@
+Viotick design review
+=====================
+
+This table holds every finding of Viotick's design reviews: the review of the plan (DR1 to
+DR11), the second review of the plan (R2-1 and R2-2), and the review of the first circuit (R3-1
+to R3-15). For each you find the failing case, its severity, the fix or the reason for none, the
+test or run that shows it closed with its result, and its state. The sign-off run is
+``signoff run signoff/viotick.toml`` (the README names its date and commit). The review run is
+``make review``, recorded in runs/review-results.md. The dead-core run is ``make deadcore``,
+recorded in runs/deadcore-results.md, and the crossings run is ``make crossings``, recorded in
+runs/crossings-results.md. DR and R2 figures are from the first circuit's schematic. R3 figures
+are from transistor netlists with estimated wire loads and vt_ca extracted from its layout,
+unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 22 31 10
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - state
+   * - DR1
+     - A release at 2.0 um with zero velocity swings CAO below VSS until the pseudo-resistor
+       re-centres it, which biases freq and the x_ss fit
+     - medium
+     - release at zero displacement with full velocity (benches/resonator.spice)
+     - envelope bench, CAO's extremes in the 2.0 um release: CAO - VCM within -0.566 to
+       +0.565 V at the five corners (sign-off run)
+     - open: the displacement release beside it is not built (signoff/pending)
+   * - DR2
+     - The differentiator is unstable with poles at 100 f0, or lags 1.2 to 5 deg at f0 when
+       placed for stability
+     - high
+     - pole for stability, lag cancelled at f0 by an in-phase fraction of CAO
+     - stab_diff 54.7 to 55.6 deg and loop_phase -2.67 to +0.37 deg at the five corners
+       (sign-off run); diff_ac phase at f0 -88.9 to -91.0 deg, peak gain 27.4 dB (review run)
+     - closed on the schematic
+   * - DR3
+     - The quiet rail and the levels do not fit at 1.62 V
+     - high
+     - CA and differentiator on VDD, supply rejection by construction, VCM 0.75 to 0.85 V
+     - headroom at rest: least vds - vdsat 184 mV at ss_cold (review run); in the 2.0 um release
+       at ss_cold CAO spans 0.323 to 1.200 V and DO 0.325 to 1.246 V (sign-off run, envelope)
+     - closed on the schematic
+   * - DR4
+     - The ripple budget does not close, so the ripple row is missed
+     - high
+     - shares of the limiter input's ripple allotted by path
+     - ripple bench: dper_pp_ns 204 to 298 ns at the five corners against 50 ns; at tt VCM
+       102 uV p-p, CAO - VCM 3.0 mV, DO - VCM 13.2 mV, X - Y 12.7 mV (sign-off run)
+     - open (signoff/pending); R3-1 carries the fix
+   * - DR5
+     - Limiter offsets can hold it at a rail, so the part never starts from rest
+     - high
+     - limiter AC-coupled and self-biased at its own trip point
+     - startrest, 1 nm, 30 seeds at tt and ss_cold: 59 of 60 grow 23 to 82 times in 100 cycles;
+       tt sample 17 (growth 0.85) fell back to a transient operating point (review run)
+     - a listed miss (signoff/pending); R3-3, R3-13 and R3-15 reopen the start
+   * - DR6
+     - Junction leakage through the pseudo-resistor gives volts of offset at the CA's input at
+       cold
+     - high
+     - pseudo-resistor 2.4 to 50 GOhm over +-0.55 V by a tracking gate bias
+     - ca_op: CAO - VCM -2.2 to 0.2 mV; ca_pr: 2.54 to 45.8 GOhm (review run)
+     - closed on the schematic; margins 6 % (ff_hot, low end) and 9 % (ss_cold, high end)
+   * - DR7
+     - Leaving TEST steps CAO 0.25 to 0.75 V past its range
+     - medium
+     - SENSE parked at VCM in TEST, CT's free plate at VCM outside it
+     - testmode at tt: cycles_back = 0, CAO - VCM beyond its swing by 2.3 mV after the edges
+       (review run)
+     - closed at tt; the other corners are not run
+   * - DR8
+     - Two planted faults cannot fail their rows
+     - medium
+     - circuit faults in blocks that stay schematic, each moving its row decisively
+     - [[fault]] r2_tenth fails spec:loop_phase, divider_low_tenth fails spec:main_typical
+       (sign-off run); the layout fault cf_via (one CF unit's via left out) fails lvs in
+       signoff/vt_ca.toml
+     - closed for the circuit and layout faults; the logic fault waits for the counter
+   * - DR9
+     - CI needs 19 to 28 min on 8 cores before layout and flow
+     - low
+     - twin resonator in each transient bench, testgain as a block-level .ac, ripple floor and
+       ripple in one run
+     - CI log's time for each bench and the whole run (README, section "Sign-off")
+     - closed
+   * - DR10
+     - Limiter delay and ACT edges take 2.95 deg against 2 deg, a pull of 26 to 33 ppm at ss_hot
+     - high
+     - limiter delay <= 50 ns, ACT edges <= 0.1 us, centres matched within 30 ns
+     - freq: err_ppm -11.2 to -1.3 ppm; limiter delay 48 to 65 ns, ACT edges 50 to 112 ns, skew
+       -4 to 34 ns (sign-off run)
+     - open: the frequency row holds, the large-signal targets are missed (R3-7)
+   * - DR11
+     - The kit lumps R2's distributed capacitance, so the schematic misses about 1.6 deg
+     - medium
+     - R2 as eight segments
+     - diff_ac, eight segments against one: 0.07 to 0.18 deg at f0 (review run)
+     - closed
+   * - R2-1
+     - The ripple bench releases at 1.5 um while the steady swing is smaller at ss_hot
+     - medium
+     - the bench fits the corner's own steady swing from two 20-cycle releases and releases
+       there; the budget is taken at 1.0 um
+     - ripple bench (benches/ripple.spice)
+     - fixed in the bench; the row is still missed (DR4)
+   * - R2-2
+     - A stopped oscillator keeps the previous run's done and pass
+     - high
+     - rst_n pulsed low before every window; done still low a stated timeout after the window
+       fails
+     - the counter's logic bench, a good run then a run with CLK stopped
+     - open: the counter is not built (signoff/pending)
+   * - R3-1
+     - The ripple row is missed four to six times over (dper_pp 204 to 298 ns against 50 ns)
+     - high
+     - RC-filtered analog rail VA for bias, VCM, CA and differentiator
+     - ripple bench with VA's p-p at every corner (sign-off run); psrr at every corner (review
+       run): VA 0.049 to 0.071 V/V and DO 2.3 to 3.9 mV/V at 1 MHz; headroom on VA (review run).
+       Third recorded attempt in doc/design-notes.md (the rail, the limiter's stages on VA, CLK's
+       own filtered rail)
+     - see the README's results for the row at each corner
+   * - R3-2
+     - biasup cannot fail for a core that never starts
+     - high
+     - the bench fails a final current outside 0.5 to 2 uA with the whole run after the ramp
+     - dead-core run (tests/faults/bias_no_startup.patch removes the start-up pull-down): t_us
+       1990 us at all five corners, final current 0.99 to 26.6 pA; unpatched t_us 0 us, final
+       current 0.71 to 1.48 uA
+     - closed
+   * - R3-3
+     - The start from rest rests on ngspice's operating point
+     - high
+     - keep that run and its listed miss; add a power-on start, VDD from 0 in 10 us, 1 nm
+     - the startrest review run is kept with its listed miss; the power-on start (poweron) in the
+       review run at five corners and 30 seeds at tt and ss_cold (runs/review-results.md)
+     - see R3-15
+   * - R3-4
+     - Ratio devices copied with m take one mismatch draw
+     - medium
+     - repeat the instances where the ratio matters, or state why one draw is right
+     - vt_ca's replicas, reference and follower are separate instances; the remaining m= copies
+       are capacitors (vt_rail, vt_bias, vt_lim), with the reason beside them. testgain and
+       loopgain with 30 samples at five corners in the sign-off run
+     - closed
+   * - R3-5
+     - The review table is not where the specification puts it
+     - low
+     - moved to doc/design_review.rst as this table
+     - the file itself
+     - closed
+   * - R3-6
+     - Files open with summaries of ports, equations and options
+     - low
+     - cut each to its title, size reasons kept beside the devices, bench facts in the README's
+       "Benches" section
+     - reading: every spice/ and benches/ file opens with its title; the bench facts are in the
+       README's "Benches" section; device comments shortened where they had grown long
+     - closed
+   * - R3-7
+     - DR10's large-signal targets are missed (delay 48 to 65 ns, ACT rise 112 ns at ss_cold)
+     - low
+     - none while the frequency row holds; reported again after the rail
+     - freq bench's printed delays after the rail (sign-off run): limiter delay 8 to 138 ns, ACT
+       skew -108 to +75 ns; err_ppm -4.6 to +8.0 ppm
+     - open: the frequency row holds; the large-signal targets are missed further than before
+   * - R3-8
+     - The loop phase sits 0.33 deg from its limit at ss_cold before extraction and mismatch
+     - medium
+     - size the lag-cancelling fraction for the whole chain's lag at tt, limiter within 0.5 deg
+     - loopgain at five corners with 30 mismatch samples on the extracted core, rows
+       loop_phase_mismatch and loop_gain_mismatch of signoff/viotick.toml (sign-off run)
+     - closed on the extracted core
+   * - R3-9
+     - The headroom sum is still taken on VDD, and VCM +- 0.55 V has no room on VA at 1.62 V
+     - serious
+     - the sum redone on VA with the uncascoded load, VCM at the window's centre, drop under
+       110 mV
+     - headroom on VA (review run, schematic): least vds - vdsat 118 mV at ss_cold, VCM at VA/2,
+       0.64 V of room each side at ss_cold; CAO and DO extremes in the 2.0 um envelope (sign-off
+       run)
+     - closed
+   * - R3-10
+     - The rail's drop is largest hot (160 to 180 mV at 85 C), not at ss
+     - serious
+     - R at most 6 kOhm, the drop budgeted at ss_hot and ff_hot at 1.62 V, the ripple paid in C
+     - psrr at five corners and four crossings: drop 52 to 95 mV at the five corners, 88 mV at
+       ff, 1.62 V, 85 C (crossings run); R 3.6 kOhm
+     - closed
+   * - R3-11
+     - The ripple rule was twice too strict
+     - minor
+     - period p-p <= 2 v / S with the triangle factor and the limiter's share: DO <= 7 mV/V at
+       1 MHz (binding), <= 3 mV/V (stretch)
+     - ripple bench and psrr at every corner; the budget is used in doc/design-notes.md
+     - closed
+   * - R3-12
+     - VA's transfer row was 2.5 times too loose
+     - minor
+     - VA <= 0.07 V/V (R C >= 2.3 us) binding, <= 0.03 V/V stretch
+     - psrr at every corner: VA 0.049 to 0.071 V/V at 1 MHz; R C about 3 us
+     - closed
+   * - R3-13
+     - The loop phase fails under mismatch (ss_cold -4.53 to -2.51 deg), and tt samples 17 and
+       30 have no proper operating point
+     - high
+     - centre the chain (R3-8), cut the spread of the CA's lead and the limiter's lag, find
+       whether samples 17 and 30 are a latched state
+     - loopgain rows with samples = 30 at every corner in CI. The limiter's stages 2 to 4
+       latched at ss_cold under mismatch (a real second state, the first circuit's tt samples 17
+       and 30 among them); fixed by a cross-coupled ratio of 0.5 with larger loads
+       (doc/design-notes.md). The power-on start with 30 seeds at tt and ss_cold (review run)
+     - closed on the extracted core
+   * - R3-14
+     - A new user's first command fails on a fresh machine: nothing installs numpy, scipy and
+       matplotlib
+     - medium
+     - ``make setup``, run first by the README's commands, makes .venv and installs
+       requirements.txt into it
+     - clean clone, system Python 3.13 only, empty HOME: ``make setup test`` made .venv and
+       passed 22 tests; ``make setup`` again installed nothing; ``make -n demo`` and
+       ``make -n check`` set up first. The whole demo and check runs are not run here
+     - closed
+   * - R3-15
+     - The part does not start from power-on: the limiter's input sits 0.57 V off and every stage
+       is railed
+     - high
+     - a power-on reset in vt_bias holds RST for about 145 us while the bias settles: INN tied
+       to CAO and every AC-coupled node to its pseudo-resistor's far end through small lvt
+       switches, which leave the small-signal resistances as they were
+     - power_on row at tt in CI (poweron bench: 10 nm 0.60 ms after the ramp, scratch run); the
+       review run at five corners and 30 seeds at tt and ss_cold (runs/review-results.md)
+     - closed at tt; the review run gives every corner and seed

@@ -7,8 +7,9 @@ frequency within 30 ppm of the resonator's own f0 and sets a proof-mass swing of
 
 The circuits are hand-written SPICE, one leaf block to a file in spice/. The benches are plain
 ngspice decks in benches/. The measurement code is Python in meas/, with pytest tests in tests/.
-The sign-off configuration is signoff/. The design is first-cut transistors (schematic, with
-estimated wire loads). No block is drawn yet.
+The sign-off configurations are in signoff/. The charge amplifier vt_ca is drawn in Magic from
+the kit's device generators (layout/vt_ca.tcl) and the chip benches simulate its extracted
+netlist. The other blocks are transistor schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -20,7 +21,7 @@ estimated wire loads). No block is drawn yet.
    +----+--------------------------------------------------------------------+-------+
         | SENSE                                                               ^ ACT
    +----v-----------------------------+                                       |
-   | vt_ca: charge amplifier           |   TONE, TEST (tester)                 |
+   | vt_ca (drawn): charge amplifier   |   TONE, TEST (tester)                 |
    |  two-stage Miller OTA, PMOS lvt    |<--- CT 200 fF, TEST gates             |
    |  CF 200 fF MIM || tracking         |                                       |
    |  pseudo-resistor (2.6-45 GOhm)     |                                 +-----+------+
@@ -29,17 +30,18 @@ estimated wire loads). No block is drawn yet.
    +----v------------------------------+                                 | follower    |
    | vt_diff: inverting differentiator  |                                 +-----^------+
    |  R1 C1 pole at 26 f0 (stable),     |                                       | DG
-   |  R2 in 8 segments, its lag         |                                 +-----+------+
+   |  R2 in 8 segments, the chain's lag |                                 +-----+------+
    |  cancelled at f0 by a MIM fraction |                                 | vt_degain: |
-   |  a = 1/33 of CAO on the + input    |                                 | res_high_po|
+   |  a = 1/19 of CAO on the + input    |                                 | res_high_po|
    +----+------------------------------+                                 | LO x 0.43  |
         | DO   (-90 deg)                                                 +-----^------+
-   +----v------------------------------+                                       | LO
+   +----v------------------------------+                                       | LO (on VDD)
    | vt_lim: AC-coupled, self-biased    |---------------------------------------+
-   |  limiter, 4 differential stages    |---> CLK (self-test counter, not built yet)
+   |  limiter, 4 differential stages    |---> CLK (own filtered rail; self-test counter, not built yet)
    +------------------------------------+
-   vt_bias: beta multiplier with start-up, 1 uA sinks to each block's IB, VCM = 0.47 VDD through
-   two RC poles
+   vt_rail: VDD -> 3.6 kOhm -> VA, 820 pF to VSS; VA feeds vt_bias, vt_ca, vt_diff, vt_lim's stages
+   vt_bias: beta multiplier with start-up and power-on reset (RST, RSTB), 1 uA sinks to each
+   block's IB, VCM = VA/2 through two RC poles
 ```
 
 The loop closes in phase: +90 deg in the charge amplifier, -90 deg in the differentiator, and
@@ -48,13 +50,21 @@ G_ACT x VDD, with G_ACT = 0.41. That sets the steady swing x_ss = (Q eta / k)(2/
 
 **The technique: an exact, supply-immune 90 degrees.** A differentiator that is stable lags at f0.
 Its R1 C1 pole sits near 26 f0, where its feedback loop has 56 deg of margin, and that costs
-2.2 deg at f0. vt_diff cancels this lag at f0 with no trim. It feeds the OTA's + input with
-VCM + a (CAO - VCM), where a = G_DIF w0 R1 C1 comes from a ratio of MIM capacitors. So the chain
-keeps its 360 degrees over process and temperature, and only about half the cancelled lag returns
-at the R and C corners. The signal path is VSS-referenced by construction: PMOS input pairs in
-wells on their own common source, NMOS second stages, bias lines decoupled to their own rail, and
-VCM filtered to VSS. The architecture's section 5 explains the technique; docs/design-notes.md
-records where the design departs from the plan.
+2.2 deg at f0. vt_diff cancels this lag, and the rest of the chain's, at f0 with no trim. It feeds
+the OTA's + input with VCM + a (CAO - VCM), where a comes from a ratio of MIM capacitors, sized
+for the whole chain's lag at tt. So the chain keeps its 360 degrees over process and temperature.
+Only the part of the lag that follows the R C product returns at the corners. The signal path is
+quiet by construction. It runs from VA, a passively filtered copy of VDD that costs about 75 mV
+of drop. Within it the path is VSS-referenced: PMOS input pairs in wells on their own common
+source, NMOS second stages, bias lines decoupled to their own rail, and VCM filtered to VSS. The
+architecture's section 5 explains the technique. doc/design-notes.md records where the design
+departs from the plan.
+
+**Power-on.** vt_bias holds RST high for about 145 us after the supply comes up, while the bias
+and VCM settle. During that time the charge amplifier's INN is tied to CAO, and every AC-coupled
+node of the differentiator and the limiter is tied to its pseudo-resistor's far end. Each tie is a
+small lvt switch that adds nothing to the small-signal path once released. From an unpowered chip
+the oscillation grows within a few milliseconds (Results).
 
 ## Results
 
@@ -92,9 +102,9 @@ same figures to the digits shown.
 Verdict SIGNOFF OPEN: the ripple row and the unbuilt parts stand in signoff/pending, and both
 planted faults were caught. CI's run on a clean clone repeats it.
 
-![Start-up at tt](docs/img/startup_tt.png)
+![Start-up at tt](doc/img/startup_tt.png)
 
-![Envelopes at tt](docs/img/envelope_tt.png)
+![Envelopes at tt](doc/img/envelope_tt.png)
 
 The two plots are drawn by `make plots` (meas/plots.py) from the same sign-off run's startup and
 envelope benches at tt: transistors, schematic. The start-up bench stops when the displacement
@@ -102,15 +112,78 @@ first reaches 0.45 um.
 
 ## Using it
 
-    make demo     the oscillator at tt: frequency error, swing, power, and a start-up plot
-                  (build/demo/startup.png)
-    make check    the tests, then the whole sign-off: this is CI's test command
-    make test     the measurement code's and the bench resonator's tests (pytest)
-    make sim B=freq C=ss_hot   one bench at one corner while designing
-    make review   the design review's extra runs (runs/review.toml), outside CI
+You need python3 with its venv module, make, patch, ngspice (45) and `signoff` on the PATH.
+Everything else the commands install themselves.
 
-`.ci/run` installs numpy, scipy, pytest and matplotlib. It prints the open items in
-signoff/pending, then runs `make check`.
+    make demo      the oscillator at tt: frequency error, swing, power, and a start-up plot
+                   (build/demo/startup.png)
+    make check     the tests, then the whole sign-off: this is CI's test command
+    make test      the measurement code's and the bench resonator's tests (pytest -v)
+    make sim B=freq C=ss_hot   one bench at one corner while designing
+    make review    the design review's extra runs (runs/review.toml), outside CI
+    make deadcore  the bias start-up bench with the start-up device removed, beside the
+                   unpatched block (runs/deadcore-results.md)
+    make setup     the Python environment alone
+
+Every command but `make deadcore` first runs `make setup`. It makes a Python virtual environment
+in .venv in the work tree (`python3 -m venv`) and installs numpy, scipy, pytest and matplotlib
+into it from PyPI, as requirements.txt lists them. Nothing is installed outside the work tree.
+Later runs install again only when requirements.txt changes, and you can delete .venv to start
+afresh. Set PYTHON to make the environment with another interpreter, as in
+`make setup PYTHON=python3.11`.
+
+The commands run pytest, `signoff` and the measurement code with .venv/bin first on the PATH. The
+sign-off's post-processing (`python3 -m meas.post`) therefore runs in that environment too.
+
+`.ci/run` installs make and patch with apt-get, and python3-venv where the system Python cannot
+make an environment. It prints the open items in signoff/pending, then runs `make check`.
+
+## Benches
+
+Each chip bench sustains the bench resonator with the whole chip (viotick, every block as
+transistors). The resonator is released at zero displacement with full velocity, so
+x = x0 sin(w0 t) from the first cycle. The supply comes through 1 Ohm, TEST and TONE through the
+tester's 1 kOhm each (TEST low, TONE at VCM's level, unless the bench says otherwise), and CLK
+carries the counter's 20 fF. Every transient uses trapezoidal integration with a 20 ns maximum
+step and the sign-off's reltol of 1e-4. Where a figure comes from meas.post, the deck writes a
+waveform table and `python3 -m meas.post BENCH` prints the figures.
+
+| bench | run | figures printed |
+|---|---|---|
+| freq | release at 1.5 um, 200 cycles, with the twin | err_ppm (against the twin), twin_err_ppm (twin against f0), cycles, do_offset_mv, and over the last 20 cycles lim_delay_rise_ns, lim_delay_fall_ns, act_rise_ns, act_fall_ns (10-90 %), act_skew_ns (meas.post) |
+| envelope | release at 1.0 um, then at 2.0 um, 100 cycles each | dx_1um_nm, dx_2um_nm (change over 100 cycles), xss_um, and over the 2.0 um run cao_min_v, cao_max_v, caovcm_min_v, caovcm_max_v, do_min_v, do_max_v (meas.post) |
+| startup | release at 0.2 um, until 0.45 um or 320 cycles | cycles (from the release to 0.45 um), and startup.txt for the plot |
+| power | release at 1.5 um, 0.8 ms, supply current averaged from CLK's 5th to 25th rising edge | p_uw |
+| startrest | release at 1 nm, 100 cycles, with 30 mismatch seeds at tt and ss_cold in the review run | pk_first_nm, pk_last_nm (half the peak-to-peak in cycles 2 to 4 and 97 to 100), growth (their ratio) |
+| testmode | release at 1.5 um with the twin, TEST high in cycles 10 to 20, with a 0.1 V tone at f0 on VCM's level, then 40 cycles | cycles_back (cycles after TEST falls until every period is within 30 ppm of the twin's), cao_step_mv (meas.post) |
+| biasup | vt_bias alone on a 10 us and on a 1 ms supply ramp from 0 V, 2 ms, PMOS diode loads | ib_fast_ua, ib_slow_ua (final current, 1 ms after the slow ramp), t_fast_from_ramp_end_us, t_slow_from_ramp_end_us, t_us (the worse) |
+| poweron | VDD ramped from 0 in 10 us, resonator at 1 nm, until 10 nm or 6 ms; no operating point is solved | t_release_us (RSTB's release after the ramp), grew (1 when 10 nm was reached), t_grow_ms (from the ramp's end to 10 nm; 6 when never reached) |
+| ripple | releases at 1.0 and 2.0 um (20 cycles each) fit the corner's own x_ss; released there, 10 cycles clean, then 50 cycles with a 100 mV p-p 1 MHz square (5 ns edges) on VDD through 1 Ohm | dper_pp_ns (p-p of the rising-CLK periods under the square), dper_floor_ns (clean), and each node's p-p residual about its cycle's 7-harmonic fit, rippled and clean: rip_va_uv, rip_vcm_uv, rip_cao_uv, rip_do_uv, rip_lim_uv (meas.post) |
+| loopgain | .ac at f0, the loop cut at ACT: the bench drives the resonator (Rm 34.6 MOhm) and the follower drives a replica electrode | gain_db, phase_err_deg, and each block's gain and phase at f0 (ca_, dif_, lim_, act_) |
+| psrr | .ac with 1 V on VDD through 1 Ohm, the loop cut as in loopgain | va_v, va_drop_mv, and at 1 and 10 MHz the transfer to VA (V/V), VCM, CAO - VCM, DO - VCM and the limiter's X - Y (mV/V) |
+| testgain | .ac on vt_ca in TEST, tone through 1 kOhm, CAO loaded by the real differentiator | gain_vv, gain_ph_deg |
+| stab_ca, stab_diff | .ac, the OTA's loop broken by double injection with its real loads | pm_deg, ugf_hz (and gbw_hz, t_f0_db) |
+| headroom | the chip at rest, operating point | each OTA device's vds - vdsat in mV, hr_min_mv, va_v, vcm_v, vcm_from_centre_mv (VCM against VA/2), room_low_v, room_high_v (VCM to 0.15 V and to VA - 0.15 V) |
+
+The block benches (diff_ac, ca_op, ca_pr, lim_ac, lim_tran) print their figures by name; the
+review configuration runs them. stab_ca breaks vt_ca's loop inside the block, so it simulates
+vt_ca's schematic halves. headroom reads the OTA devices by name, so it runs on the schematic.
+Every other bench that holds vt_ca simulates its extracted layout.
+
+envelope takes the steady swing from its two runs. With the limiter saturated the envelope obeys
+dA/dn = (pi/Q)(x_ss - A), so each run's slope gives one point of that line and x_ss is where it
+crosses zero. freq and testmode compare the oscillator with the twin, the same resonator ringing
+down alone with the same numerics, which cancels the integrator's frequency warping.
+
+biasup counts from the end of each ramp until the CA's bias current reaches 90 % of its final
+value, and 0 when it is there before the ramp ends. A final current outside 0.5 to 2 uA (half to
+twice the nominal 1 uA) reads as the whole run after the ramp, 1990 us or 1000 us, so a core that
+never starts fails the row.
+
+The bench resonator (benches/resonator.spice) is a Butterworth-Van Dyke two-port with ports ACT,
+SENSE, ROT and XM. v(XM) is the displacement in um. Its parameters are x0 (the release swing in
+m), rmscale (multiplies Rm) and rmfix (Rm in Ohm, or 0 to follow the run's temperature). The
+electrodes are 0.3 pF each to the rotor, which the benches bias at 5 V. vt_twin XM is the twin.
 
 ## Sign-off
 
@@ -147,15 +220,17 @@ The clean-clone CI run's own times are in its log (`== CI time`).
 
 | path | what |
 |---|---|
-| spice/vt_bias.spice, vt_ca.spice, vt_diff.spice, vt_lim.spice, vt_degain.spice, vt_buf.spice | the leaf blocks |
+| spice/vt_rail.spice, vt_bias.spice, vt_ca.spice, vt_diff.spice, vt_lim.spice, vt_degain.spice, vt_buf.spice | the leaf blocks |
+| layout/vt_ca.tcl, layout/build.sh, layout/png.py | vt_ca's Magic script, its build (build/gds/vt_ca.gds, never committed), and the layout picture |
 | spice/viotick.spice | the top level, with estimated wire loads |
 | benches/resonator.spice | the bench resonator and its twin, for the frequency reference |
 | benches/*.spice | one deck for each locked bench, plus the review decks |
 | meas/osc.py, meas/post.py, meas/plots.py | measurements on the benches' waveform tables, and plots |
-| tests/ | pytest tests of the measurement code and the twin resonator; tests/faults/ holds the planted faults |
-| signoff/ | the locked limits (copied unchanged), the configuration, the pending list |
-| runs/ | the review configuration and its recorded results |
-| docs/design-notes.md, docs/review.md | departures from the plan and design failures; the review table |
+| tests/ | pytest tests of the measurement code and the twin resonator; tests/faults/ holds the planted faults and the dead-core patch |
+| signoff/ | the locked limits (copied unchanged), viotick.toml (the chip, kind models), vt_ca.toml with vt_ca.limits.toml (the drawn charge amplifier, kind analog), the pending list |
+| runs/ | the review and crossings configurations, their scripts and the dead-core script, with their recorded results |
+| requirements.txt | the Python packages that `make setup` installs into .venv |
+| doc/design-notes.md, doc/design_review.rst | departures from the plan and design failures; the review table |
 
 ## References
 

@@ -6,7 +6,10 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
 
 ## Departures from the plan
 
-- **VCM is a filtered fraction of VDD, not a VSS-referenced source** (vt_bias). A res_high_po
+- **VCM is a filtered fraction of VA, not a VSS-referenced source** (vt_bias). Since the analog
+  rail, the divider taps VA/2, the centre of the charge amplifier's output window on VA (the
+  headroom bench prints VCM's distance from the centre, 0 mV, and the room each side: 0.64 V at
+  ss_cold). The first circuit's note follows. A res_high_po
   divider taps 0.47 VDD and two RC poles to VSS (about 16 kHz and 8 kHz) follow it. Above a few
   tens of kHz VCM is held to VSS by the poles' capacitors, so the 1 MHz supply square reaches it
   only through the divider's attenuation at 1 MHz; at DC VCM tracks VDD (0.76 V at 1.62 V, 0.93 V
@@ -50,10 +53,38 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
   tenth raised x_ss. With RB from DG to VSS, a tenth of RB cuts the ratio from 0.43 to 0.07, so
   the swing falls to about a sixth. The fault still fails spec:main_typical, on the low side.
 - **The R2 fault is judged on loop_phase.** The limiter's small-signal gain at its self-biased
-  point is 2500 to 117000 (loopgain bench, lim_gain, five corners), not the plan's 100. So the
-  loop gain is 55 to 88 dB, and a tenth of R2 (-20 dB) cannot bring it under 20 dB. It does move
-  the loop phase by about 22 deg, because the lag-cancelling fraction, sized for the full R2, then
-  over-cancels. So the planted fault names spec:loop_phase.
+  point is 480 to 1430 (loopgain bench, lim_gain, five corners), not the plan's 100. So the
+  loop gain is 40 to 49 dB, and a tenth of R2 (-20 dB) leaves it at or just above 20 dB. It
+  moves the loop phase by about 20 deg, because the lag-cancelling fraction, sized for the full
+  R2, then over-cancels. So the planted fault names spec:loop_phase.
+
+- **The analog rail carries the limiter's gain stages and the counter's clock buffer stays off
+  VDD's ripple.** The plan puts vt_bias, vt_ca and vt_diff on VA, and the limiter's input stages
+  only if its own rejection needs it. After its cross-coupled ratio fell to 0.5 (below), the
+  limiter's own input-referred transfer from VDD was 14 to 19 mV/V (lim_ac, vdd_ir_vv), so all
+  five of its gain stages and its bias diode run from VA. Its output inverter for LO stays on
+  VDD (it sources the divider's pulsed current). The CLK inverter runs from a local rail VK, VDD
+  through about 200 kOhm into 20 pF: its edges draw about 15 nA on average, and its trip point
+  no longer follows the supply's ripple. On VA it would have drawn its trip-point current from
+  the rail and, in the linear loop analysis, fed the limiter's output back through VA and VCM
+  (-8 to -14 deg of loop phase).
+- **vt_rail: 3.6 kOhm and 820 pF, not 6 kOhm.** The limiter's stages on VA raise the rail's
+  current to about 28 uA at ff_hot, so R is 3.6 kOhm (drop 52 to 95 mV over the five corners,
+  psrr bench) and C is 200 tiles of NMOS gate with MIM above (about 0.08 mm2), R C about 3 us.
+- **A power-on reset in vt_bias** (R3-15). A 25 nA copy of the core's current charges 14 pF; two
+  inverters give RST and RSTB, released about 145 us after the ramp at every corner. While RST is
+  high, the charge amplifier's INN is tied to CAO, and every AC-coupled node of the limiter and
+  the differentiator's INP is tied to its pseudo-resistor's far end, through small lvt switches
+  in the pseudo-resistors' own wells. The small-signal resistances are those of the first
+  circuit. The supply ramp of the power-on bench starts the oscillator from an unpowered chip.
+- **CF and CT are four 5 x 5 um units each** (vt_ca), drawn in one common-centroid array with a
+  ring of dummy units, 200 fF each as before.
+- **The lag-cancelling fraction is sized for the whole chain** (R3-8). CB is 16.6 x 16.6 um, so
+  a is about 1/19 and cancels the whole chain's lag at tt, not only the differentiator's. The
+  loop phase spans -1.48 to +2.21 deg over the five corners on the extracted core, and -2.71 to
+  +2.61 deg over 30 mismatch samples at each corner (loopgain, scratch runs before the sign-off).
+- **The TEST switches on INN's and CT's paths are lvt** (vt_ca). With VCM at the window's centre,
+  regular-Vt switches at ss_cold had both devices nearly off at 0.79 V on a 1.58 V rail.
 
 ## Design failures
 
@@ -144,3 +175,75 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
     once in a review run, from a wrong operating point. After the input pair's well moved to its
     common source, it reads 13104 at tt and converges at all five corners (runs/review-results.md).
     The chip benches carry a nodeset on VCM instead of rshunt.
+
+### Second stage: power-on, the rail, corners and mismatch
+
+Figures are schematic with the extracted vt_ca where they name a scratch run (signoff sim of the
+project's benches, before the sign-off run that the README names).
+
+- **A decoupling MOSFET wired as a diode.** vt_rail's first cut had the NMOS capacitor's drain on
+  VA, so the "capacitor" sank the rail to 0.64 V. Fix: gate on VA, drain, source and body on VSS.
+- **The limiter latched under mismatch at ss_cold** (R3-13). With mismatch (loopgain, 30 samples
+  at ss_cold), stage 2, 3 and 4 of the limiter sat at 0.70 and 0.41 V with equal inputs, and the
+  limiter's gain fell to 8.6. Cause: each stage's cross-coupled pair, 0.42 x 0.5 um at 0.65 of
+  its diode load, runs in weak inversion, where a few mV of threshold mismatch at -40 C (kT/q
+  20 mV) lifts the pair's current above the diode's: a second, latched state that would stop a
+  real part, not only the simulator's convergence. Fix: the ratio is 0.5 and the loads are
+  2 x 1 and 1 x 1 um (stage 1), 1.3 x 1 and 0.65 x 1 um (stages 2 to 4). The limiter's gain is
+  now 240 to 4300 over the 30 samples at ss_cold, with no latch in 150 samples over the corners.
+  The first circuit's tt samples 17 and 30, which fell back to a transient operating point, were
+  the same latch.
+- **The power-on reset through the pseudo-resistor's gates kicked INN.** The first reset pulled
+  the pseudo-resistor's gate lines GA and GB to VSS, so its two halves turned fully on. At release
+  GB recovers at once (CAO drives its replica) while GA takes about 40 us (45 nA into 5 pF of
+  gates), so the INN half's inverted channels (640 fF of gate) expelled about 100 fC onto INN
+  after the CAO half was already off. CAO stepped from 0.80 to 0.29 V and took milliseconds to
+  return, the step ran through the differentiator into the limiter and railed it, and the
+  power-on bench did not grow within 6 ms at tt. Fix: the pseudo-resistor is left alone, and a
+  pair of 0.42 x 0.35 um lvt PMOS in series ties INN to CAO during reset (about 1 fC at
+  release). The power-on bench at tt then reaches 10 nm 0.60 ms after the ramp.
+- **VCM at the window's centre lost 1.7 deg of phase at ss_cold.** The TEST=0 gate from SENSE to
+  INN had both its regular-Vt devices nearly off at 0.79 V on a 1.58 V rail: about 0.5 MOhm with
+  the 0.35 pF electrode. Fix: lvt switches (S1, S2, S4).
+- **The limiter's later stages on VA entered the linear loop analysis.** With the limiter's gain
+  near 10^4 (the first cross-coupled ratio), the tails' output conductance carried the stages'
+  small-signal swing into VA, and VA's divider into VCM: VA carried 0.75 V per volt of drive in
+  one ss_cold sample, and the CA's phase spread over 85 to 93 deg. With the ratio at 0.5 the
+  limiter's gain is 480 to 1430 and the path no longer shows (CA phase 88.9 to 89.5 deg over 30
+  samples at ss_cold). The CLK inverter on VA showed the same path at its trip point; it has its
+  own rail (above).
+- **The output stage's reset leaked into its self-bias.** The limiter's output inverter is biased
+  by pseudo-resistors (regular PMOS diodes, about 1e-21 S at zero bias) from LO's mean, through
+  VMF, to I5. The first reset tied LO, VMF and I5 together through lvt PMOS switches on a gate
+  line at VDD. Whenever LO was high those switches sat at Vgs = 0 and leaked more than the
+  pseudo-resistors carry: VMF stood 0.17 V above LO's mean, the limiter's edges moved by -42 to
+  +141 ns (freq, sign-off run of this stage), and the ripple bench read 52 to 30047 ns over the
+  five corners. Regular NMOS switches gated from VDD leaked the same way through the floating
+  wells NPF and NPG whenever those sat low: I5 fell 0.56 V and LO stuck high at tt. lvt
+  pseudo-resistors swamped the leak at tt but rectified LO's swing at ff_hot (duty 0.69). Fix:
+  the reset ties I5 and VMF to VCM, close to the inverter's trip point, through lvt PMOS pairs
+  around their own middle node, like X's and Y's. Their gates on RSTB stay 0.4 V or more above
+  both nodes in operation. LO's duty is then 0.496 to 0.504 and the limiter's delays 9 to 74 ns
+  over the five corners (scratch runs).
+- **The freq post refused a limiter that trips early.** The delay measure took the next LO edge
+  after each DO crossing, and a limiter edge that leads DO's mean crossing read as no edge. Fix:
+  the nearest edge within a quarter period, signed (tests with a negative delay).
+- **A repeated time stamp failed the ripple post.** ngspice's wrdata printed two steps less than
+  1e-13 s apart with one time value, and the measurement code refused the table. Fix: read_table
+  drops a row whose time repeats the one before; time that runs backwards still fails (tests).
+- **The supply ripple, third attempt** (R3-1): the analog rail. Attempts one and two (above)
+  took the row from 30.9 us to 276 ns at tt. The third puts bias, VCM, the charge amplifier, the
+  differentiator and the limiter's gain stages on VA, and CLK's buffer on its own filtered rail.
+  At 1 MHz VA takes 0.049 to 0.071 V/V and DO 2.3 to 3.9 mV/V over the five corners, against the
+  budget's 0.07 V/V and 7 mV/V (psrr). Each step's figure at tt (ripple bench, scratch runs):
+
+  | step | dper_pp_ns at tt |
+  |---|---|
+  | first circuit | 276 |
+  | rail, limiter on VDD | 51.1 |
+  | rail with 230 tiles, limiter on VDD | 44.7 |
+  | rail, limiter's stages on VA | 46.7 |
+  | rail, limiter's stages and CLK buffer on VA | 22.8 |
+
+  The sign-off run gives every corner (README, Results).
+
