@@ -48,8 +48,9 @@ plots: setup
 	$(WITH_VENV) python3 -m meas.plots startup $(RUN)/spec/startup/tt doc/img/startup_tt.png
 	$(WITH_VENV) python3 -m meas.plots envelope $(RUN)/spec/envelope/tt doc/img/envelope_tt.png
 
+# the review runs, each step into runs/review-STEP.md; STEPS= picks some
 review: setup gds
-	$(WITH_VENV) bash runs/review.sh
+	$(WITH_VENV) bash runs/review.sh $(STEPS)
 
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: setup gds

@@ -6,7 +6,8 @@ DR11), the second review of the plan (R2-1 and R2-2), and the review of the firs
 to R3-15). For each you find the failing case, its severity, the fix or the reason for none, the
 test or run that shows it closed with its result, and its state. The sign-off run is
 ``signoff run signoff/viotick.toml`` (the README names its date and commit). The review run is
-``make review``, recorded in runs/review-results.md. The dead-core run is ``make deadcore``,
+``make review``, each step recorded in runs/review-STEP.md (runs/review-results.md holds the first
+circuit's review run). The dead-core run is ``make deadcore``,
 recorded in runs/deadcore-results.md, and the crossings run is ``make crossings``, recorded in
 runs/crossings-results.md. DR and R2 figures are from the first circuit's schematic. R3 figures
 are from transistor netlists with estimated wire loads and vt_ca extracted from its layout,
@@ -119,11 +120,12 @@ unless the row says schematic.
      - The ripple row is missed four to six times over (dper_pp 204 to 298 ns against 50 ns)
      - high
      - RC-filtered analog rail VA for bias, VCM, CA and differentiator
-     - ripple bench with VA's p-p at every corner (sign-off run); psrr at every corner (review
-       run): VA 0.049 to 0.071 V/V and DO 2.3 to 3.9 mV/V at 1 MHz; headroom on VA (review run).
-       Third recorded attempt in doc/design-notes.md (the rail, the limiter's stages on VA, CLK's
-       own filtered rail)
-     - see the README's results for the row at each corner
+     - ripple bench with VA's p-p at every corner (sign-off run); psrr at every corner
+       (runs/review-blocks.md): VA 0.049 to 0.071 V/V, DO 7.5 to 10.9 mV/V at 1 MHz with vt_ca
+       extracted (2.3 to 3.9 with its schematic, scratch runs); headroom on VA
+       (runs/review-headroom.md). Third recorded attempt in doc/design-notes.md
+     - open: the ripple row is missed after three attempts (signoff/pending, with its best
+       figures and what remains)
    * - R3-2
      - biasup cannot fail for a core that never starts
      - high
@@ -136,8 +138,9 @@ unless the row says schematic.
      - The start from rest rests on ngspice's operating point
      - high
      - keep that run and its listed miss; add a power-on start, VDD from 0 in 10 us, 1 nm
-     - the startrest review run is kept with its listed miss; the power-on start (poweron) in the
-       review run at five corners and 30 seeds at tt and ss_cold (runs/review-results.md)
+     - the first circuit's startrest review run is kept with its listed miss
+       (runs/review-results.md); the power-on start (poweron) at five corners and 30 seeds at tt
+       and ss_cold (runs/review-poweron.md)
      - see R3-15
    * - R3-4
      - Ratio devices copied with m take one mismatch draw
@@ -165,8 +168,9 @@ unless the row says schematic.
      - DR10's large-signal targets are missed (delay 48 to 65 ns, ACT rise 112 ns at ss_cold)
      - low
      - none while the frequency row holds; reported again after the rail
-     - freq bench's printed delays after the rail (sign-off run): limiter delay 8 to 138 ns, ACT
-       skew -108 to +75 ns; err_ppm -4.6 to +8.0 ppm
+     - freq bench's printed delays after the rail (sign-off run in CI, commit 072eb1e): limiter
+       delay -50 to +149 ns, ACT centre skew -188 to -34 ns, ACT edges 89 to 127 ns; err_ppm
+       -4.6 to +9.6 ppm
      - open: the frequency row holds; the large-signal targets are missed further than before
    * - R3-8
      - The loop phase sits 0.33 deg from its limit at ss_cold before extraction and mismatch
@@ -180,9 +184,9 @@ unless the row says schematic.
      - serious
      - the sum redone on VA with the uncascoded load, VCM at the window's centre, drop under
        110 mV
-     - headroom on VA (review run, schematic): least vds - vdsat 118 mV at ss_cold, VCM at VA/2,
-       0.64 V of room each side at ss_cold; CAO and DO extremes in the 2.0 um envelope (sign-off
-       run)
+     - headroom on VA (runs/review-headroom.md, schematic): least vds - vdsat 113 mV at ss_cold,
+       VCM at VA/2, 0.63 V of room each side at ss_cold; CAO and DO extremes in the 2.0 um
+       envelope (sign-off run)
      - closed
    * - R3-10
      - The rail's drop is largest hot (160 to 180 mV at 85 C), not at ss
@@ -232,6 +236,7 @@ unless the row says schematic.
      - a power-on reset in vt_bias holds RST for about 145 us while the bias settles: INN tied
        to CAO and every AC-coupled node to its pseudo-resistor's far end through small lvt
        switches, which leave the small-signal resistances as they were
-     - power_on row at tt in CI (poweron bench: 10 nm 0.60 ms after the ramp, scratch run); the
-       review run at five corners and 30 seeds at tt and ss_cold (runs/review-results.md)
+     - power_on row at tt in CI (poweron bench: 10 nm 2.79 ms after the ramp, sign-off run in
+       CI); the review run at five corners and 30 seeds at tt and ss_cold
+       (runs/review-poweron.md)
      - closed at tt; the review run gives every corner and seed

@@ -106,7 +106,7 @@ XPLO  LO   I5  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=
 XNCK  CLK  I5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPCK  CLK  I5  VK  VK  sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 * CLK's local rail VK: VDD through ~200 kOhm into ~20 pF (4 us), so its trip point stays off the
-* supply's ripple; its edges draw ~15 nA on average, a few mV of drop
+* supply's ripple; at tt VK sits ~40 mV below VDD and dips ~90 mV at each of CLK's edges
 XRK   VDD  VK   VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XCK   VSS  VK   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ---- power-on reset: while RSTB is low, each pseudo-resistor is shorted through its own well node,

@@ -61,54 +61,79 @@ architecture's section 5 explains the technique. doc/design-notes.md records whe
 departs from the plan.
 
 **Power-on.** vt_bias holds RST high for about 145 us after the supply comes up, while the bias
-and VCM settle. During that time the charge amplifier's INN is tied to CAO, and every AC-coupled
-node of the differentiator and the limiter is tied to its pseudo-resistor's far end. Each tie is a
-small lvt switch that adds nothing to the small-signal path once released. From an unpowered chip
+and VCM settle. During that time the charge amplifier's INN is tied to CAO, every AC-coupled node
+of the differentiator and of the limiter's gain stages is tied to its pseudo-resistor's far end,
+and the limiter's output inverter is tied to VCM, near its trip point. Each tie is a small lvt
+switch that adds nothing to the small-signal path once released. From an unpowered chip
 the oscillation grows within a few milliseconds (Results).
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/viotick.toml` on the transistor
-schematics with estimated wire loads (netlist kind: schematic). Date and commit are given below
-the table. The worst corner is given where the row runs at several. The limits are the
-specification's.
+Every figure below comes from the sign-off run `signoff run signoff/viotick.toml` in CI's run on a
+clean clone of commit 072eb1e (2026-12-23): transistor netlists with estimated wire loads
+between the blocks, and vt_ca extracted from its layout. stab_ca simulates vt_ca's schematic
+halves, because it breaks the loop inside the block. The worst corner is given where the row
+runs at several. The limits are the specification's; the last three rows are the project's own.
 
 | row (limit) | bench | tt | worst corner | met |
 |---|---|---|---|---|
-| loop gain at f0, Rm 34.6 MOhm (>= 20 dB) | loopgain | 68.7 dB | 54.5 dB (ss_cold) | yes |
-| loop phase at f0 (within +-3 deg of 360) | loopgain | -1.00 deg | -2.67 deg (ss_cold) | yes |
-| frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | -6.0 ppm | -11.2 ppm (ss_cold) | yes |
-| envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +58.3 nm | +24.0 nm (ss_hot) | yes |
-| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -87.4 nm | -32.3 nm (ff_cold) | yes |
-| start-up 0.2 -> 0.45 um (<= 300 cycles) | startup | 148 cycles | 177 cycles (ss_hot) | yes |
-| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 276 ns | 298 ns (ss_hot) | **no** (signoff/pending) |
-| TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08) | testgain | 0.984 to 0.987 | 0.970 (ff_hot) | yes |
-| power at 1.8 V, 27 C (<= 60 uW) | power | 50.6 uW | (tt only) | yes |
+| loop gain at f0, Rm 34.6 MOhm (>= 20 dB), extracted core | loopgain | 44.5 dB | 40.4 dB (ss_cold) | yes |
+| loop phase at f0 (within +-3 deg of 360), extracted core | loopgain | +0.31 deg | -1.47 deg (ss_cold), +2.23 deg (ff_hot) | yes |
+| frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | +1.8 ppm | -4.6 ppm (ss_cold), +9.6 ppm (ff_cold) | yes |
+| envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +58.0 nm | +23.8 nm (ss_hot) | yes |
+| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -87.7 nm | -32.8 nm (ff_cold) | yes |
+| start-up 0.2 -> 0.45 um (<= 300 cycles) | startup | 149 cycles | 178 cycles (ss_hot) | yes |
+| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 60.3 ns | 51.8 ns (ss_hot) to 64.2 ns (ff_hot) | **no** (signoff/pending) |
+| TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08), extracted core | testgain | | 0.991 (ff_hot) to 1.001 (ff_cold) | yes |
+| power at 1.8 V, 27 C (<= 60 uW) | power | 50.5 uW | (tt only) | yes |
 | steady swing x_ss, typical (1.0 to 2.0 um) | envelope | 1.40 um | (tt only) | yes |
 | steady swing x_ss (1.0 to 2.0 um) | envelope | 1.40 um | 1.15 um (ss_hot), 1.75 um (ff_cold) | yes |
-| CA phase margin (>= 45 deg) | stab_ca | 79.4 deg | 78.9 deg (ff_cold) | yes |
-| differentiator phase margin (>= 45 deg) | stab_diff | 55.4 deg | 54.7 deg (ff_hot) | yes |
-| bias start-up after the ramp, 10 us and 1 ms ramps (<= 100 us) | biasup | 0 us | 0 us | yes (90 % is reached before each ramp ends; the bench prints 0 then) |
+| CA phase margin (>= 45 deg) | stab_ca | 77.4 deg | 77.4 deg (tt) | yes |
+| differentiator phase margin (>= 45 deg) | stab_diff | 55.7 deg | 55.4 deg (ff_hot) | yes |
+| bias start-up after the ramp, 10 us and 1 ms ramps (<= 100 us) | biasup | 0 us | 0 us | yes (90 % is reached before each ramp ends) |
 | model agreement, logic bench, reset, routed counter | (not built) | | | open (signoff/pending) |
+| loop gain, 30 mismatch samples at every corner (>= 20 dB) | loopgain | | 36.2 dB (ss_cold) | yes |
+| loop phase, 30 mismatch samples at every corner (within +-3 deg) | loopgain | | -2.68 deg (ss_cold), +2.63 deg (ff_hot) | yes |
+| start from a 10 us supply ramp, 1 nm to 10 nm (<= 5 ms) | poweron | 2.79 ms | (tt only; every corner in the review run) | yes |
 
-Beside the rows (same runs, schematic): twin resonator -1.43 ppm against the analytic f0 at every
-corner; limiter delay 48 to 65 ns (target 50 ns); ACT 10-90 % edges 50 to 112 ns (target 100 ns,
-missed at ss_cold rising); CAO - VCM within -0.566 to +0.565 V during the 2.0 um release.
+Beside the rows (same runs): the twin resonator reads -1.42 to -1.44 ppm against the analytic f0.
+The limiter's delay from DO's mean crossing to LO is -50 to +149 ns, and ACT's centre skew -188 to
+-34 ns, against the plan's 50 ns and 30 ns; the frequency row holds with 20 ppm to spare. ACT's
+10-90 % edges are 89 to 127 ns. During the 2.0 um release CAO - VCM stays within -0.52 to +0.64 V.
+Under the ripple VA carries 9.5 to 12.2 mV p-p and DO 1.3 to 2.1 mV p-p (ripple bench).
 
-Run: `signoff run signoff/viotick.toml` of 2026-12-22 at commit 8a92ce4, where the limiter's
-stages became AC-coupled. Later commits change comments, documents, review benches, and the
-source impedances of the power and stability benches; CI's run of commit 15a76cd reads the
-same figures to the digits shown.
-Verdict SIGNOFF OPEN: the ripple row and the unbuilt parts stand in signoff/pending, and both
-planted faults were caught. CI's run on a clean clone repeats it.
+The review runs (`make review`, recorded in runs/review-STEP.md) add the power-on start at every
+corner and in 30 mismatch samples at tt and ss_cold, the supply transfer (psrr), the block
+benches and the headroom. The crossings of the specification's ranges (`make crossings`,
+runs/crossings-results.md) meet every block's row at slow-cold-high-supply, fast-hot-low-supply
+and with the passives against the transistors, except the 1 MHz supply transfer, which is listed
+in signoff/pending.
+
+Verdict SIGNOFF OPEN: the ripple row and the unbuilt parts stand in signoff/pending, and the
+four planted faults are caught.
 
 ![Start-up at tt](doc/img/startup_tt.png)
 
 ![Envelopes at tt](doc/img/envelope_tt.png)
 
 The two plots are drawn by `make plots` (meas/plots.py) from the same sign-off run's startup and
-envelope benches at tt: transistors, schematic. The start-up bench stops when the displacement
-first reaches 0.45 um.
+envelope benches at tt: transistors, vt_ca extracted. The start-up bench stops when the
+displacement first reaches 0.45 um.
+
+### The drawn charge amplifier
+
+![vt_ca layout](doc/img/vt_ca_layout.png)
+
+vt_ca is 147.2 x 135.9 um (19,988 um2). layout/vt_ca.tcl places the kit's device generators in two
+columns around a channel of vertical lines: the wide devices on the left, with CF and CT above
+them as four 5 x 5 um MIM units each in one common-centroid array inside a ring of dummy units;
+the small devices on the right. The OTA's input pair is one 10-finger device in A B B A order with
+a dummy at each end, and its mirror is interdigitated. INN runs on metal 5 over the array and is
+kept away from CAO and the TEST lines; its extracted wiring is about 52 fF. `make gds` builds
+build/gds/vt_ca.gds (never committed), and `make layout-png` draws the picture.
+`signoff run signoff/vt_ca.toml` in the same CI run passes DRC in both of the kit's decks and LVS
+(158 devices, 9 ports), extracts 1.5 pF of wiring, and meets the block's own TEST-gain row; the
+planted via fault fails LVS there.
 
 ## Using it
 
@@ -196,23 +221,36 @@ command's last line is its verdict:
 
 signoff/pending lists every row not met yet, with its best figure and reason. It also lists every
 part of the specification not built yet: the Verilog-A model, the self-test counter with its
-benches and flow, the drawn charge amplifier, and their faults.
+benches and flow, and their faults.
 
-Time (design review DR9): the whole `signoff run` took 15 min 40 s of wall time on this
-machine's 8 cores: 678 s for the benches, 260 s for the two planted faults. The figures come from
-the sign-off run of the results table, in the work tree. Each bench's runs, as the longest single
-corner (and the sum over its corners and samples):
+`make check` signs off two configurations. signoff/viotick.toml holds the locked rows, the
+project's own rows (the loop's gain and phase in 30 mismatch samples at every corner, and the
+start from a supply ramp at tt) and four planted faults: R2 at a tenth, the divider's lower
+resistor at a tenth, and vt_bias's start-up device left out, each a patch in tests/faults/.
+signoff/vt_ca.toml signs off the drawn charge amplifier alone (kind analog): DRC in both of the
+kit's decks, LVS, the extracted netlist, one row from benches/ca_block.spice, and the planted
+layout fault, one CF unit's via left out.
+
+Time (design review DR9): CI's run on a clean clone of commit 072eb1e took 4313 s (72 min) for
+`make check` on this machine's 8 cores: 3439 s for the chip's benches, 823 s for its three planted
+faults, and under a minute for vt_ca's configuration. The review runs shared the cores for the
+whole of that run, about twice the load that CI meets alone, so the times are upper bounds. They
+miss the plan's aim of 25 minutes: the extracted charge amplifier brings 119 PMOS fingers, 80
+resistor segments and 660 wiring capacitors into every chip bench. Each bench's runs, as the
+longest single run (and the sum over its corners and samples):
 
 | bench | runs | longest run | sum |
 |---|---|---|---|
-| freq | 5 | 289 s | 1384 s |
-| envelope | 5 | 291 s | 1386 s |
-| startup | 5 | 265 s | 1152 s |
-| ripple | 5 | 191 s | 907 s |
-| biasup | 5 | 20 s | 91 s |
-| power | 1 | 33 s | 33 s |
-| testgain | 150 (30 samples x 5) | 1 s | 63 s |
-| loopgain, stab_ca, stab_diff | 5 each | 1 s | 3 to 5 s |
+| freq | 5 | 1744 s | 8274 s |
+| envelope | 5 | 1431 s | 6321 s |
+| startup | 5 | 1135 s | 4375 s |
+| ripple | 5 | 942 s | 4196 s |
+| poweron | 1 | 431 s | 431 s |
+| power | 1 | 250 s | 250 s |
+| biasup | 5 | 77 s | 305 s |
+| loopgain | 155 (5 corners, 30 samples at each) | 7 s | 693 s |
+| testgain | 150 (30 samples x 5) | 5 s | 390 s |
+| stab_ca, stab_diff | 5 each | 3 to 7 s | 15 to 23 s |
 
 The clean-clone CI run's own times are in its log (`== CI time`).
 

@@ -8,7 +8,7 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
 
 - **VCM is a filtered fraction of VA, not a VSS-referenced source** (vt_bias). Since the analog
   rail, the divider taps VA/2, the centre of the charge amplifier's output window on VA (the
-  headroom bench prints VCM's distance from the centre, 0 mV, and the room each side: 0.64 V at
+  headroom bench prints VCM's distance from the centre, 0 mV, and the room each side: 0.63 V at
   ss_cold). The first circuit's note follows. A res_high_po
   divider taps 0.47 VDD and two RC poles to VSS (about 16 kHz and 8 kHz) follow it. Above a few
   tens of kHz VCM is held to VSS by the poles' capacitors, so the 1 MHz supply square reaches it
@@ -64,8 +64,8 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
   limiter's own input-referred transfer from VDD was 14 to 19 mV/V (lim_ac, vdd_ir_vv), so all
   five of its gain stages and its bias diode run from VA. Its output inverter for LO stays on
   VDD (it sources the divider's pulsed current). The CLK inverter runs from a local rail VK, VDD
-  through about 200 kOhm into 20 pF: its edges draw about 15 nA on average, and its trip point
-  no longer follows the supply's ripple. On VA it would have drawn its trip-point current from
+  through about 200 kOhm into 20 pF, so its trip point no longer follows the supply's ripple. At
+  tt VK sits about 40 mV below VDD and dips about 90 mV at each of CLK's edges (scratch run). On VA it would have drawn its trip-point current from
   the rail and, in the linear loop analysis, fed the limiter's output back through VA and VCM
   (-8 to -14 deg of loop phase).
 - **vt_rail: 3.6 kOhm and 820 pF, not 6 kOhm.** The limiter's stages on VA raise the rail's
@@ -73,10 +73,11 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
   psrr bench) and C is 200 tiles of NMOS gate with MIM above (about 0.08 mm2), R C about 3 us.
 - **A power-on reset in vt_bias** (R3-15). A 25 nA copy of the core's current charges 14 pF; two
   inverters give RST and RSTB, released about 145 us after the ramp at every corner. While RST is
-  high, the charge amplifier's INN is tied to CAO, and every AC-coupled node of the limiter and
-  the differentiator's INP is tied to its pseudo-resistor's far end, through small lvt switches
-  in the pseudo-resistors' own wells. The small-signal resistances are those of the first
-  circuit. The supply ramp of the power-on bench starts the oscillator from an unpowered chip.
+  high, the charge amplifier's INN is tied to CAO, every AC-coupled node of the limiter's gain
+  stages and the differentiator's INP is tied to its pseudo-resistor's far end, and the output
+  inverter's input I5 and its bias node VMF are tied to VCM, through small lvt switches. The
+  small-signal resistances are those of the first circuit. The supply ramp of the power-on bench
+  starts the oscillator from an unpowered chip.
 - **CF and CT are four 5 x 5 um units each** (vt_ca), drawn in one common-centroid array with a
   ring of dummy units, 200 fF each as before.
 - **The lag-cancelling fraction is sized for the whole chain** (R3-8). CB is 16.6 x 16.6 um, so
@@ -201,7 +202,8 @@ project's benches, before the sign-off run that the README names).
   return, the step ran through the differentiator into the limiter and railed it, and the
   power-on bench did not grow within 6 ms at tt. Fix: the pseudo-resistor is left alone, and a
   pair of 0.42 x 0.35 um lvt PMOS in series ties INN to CAO during reset (about 1 fC at
-  release). The power-on bench at tt then reaches 10 nm 0.60 ms after the ramp.
+  release). The power-on bench at tt then reached 10 nm 0.60 ms after the ramp (2.8 ms in the
+  design as it stands, whose output stage resets to VCM: see below).
 - **VCM at the window's centre lost 1.7 deg of phase at ss_cold.** The TEST=0 gate from SENSE to
   INN had both its regular-Vt devices nearly off at 0.79 V on a 1.58 V rail: about 0.5 MOhm with
   the 0.35 pF electrode. Fix: lvt switches (S1, S2, S4).
@@ -225,6 +227,12 @@ project's benches, before the sign-off run that the README names).
   around their own middle node, like X's and Y's. Their gates on RSTB stay 0.4 V or more above
   both nodes in operation. LO's duty is then 0.496 to 0.504 and the limiter's delays 9 to 74 ns
   over the five corners (scratch runs).
+- **Still open: the limiter's edges drift apart over 200 cycles.** Half a millisecond after the
+  release the limiter's delays are 9 to 74 ns at the five corners (scratch runs), but over the
+  freq bench's last 20 cycles they read -50 to +149 ns, and ACT's centre skew -188 to -34 ns
+  (sign-off run in CI). The output inverter's self-bias, which the weak pseudo-resistors set,
+  drifts while the oscillator runs. The frequency row holds at -4.6 to +9.6 ppm, so this is the
+  plan's large-signal target (R3-7), not a row; a faster, symmetric self-bias of I5 is next.
 - **The freq post refused a limiter that trips early.** The delay measure took the next LO edge
   after each DO crossing, and a limiter edge that leads DO's mean crossing read as no edge. Fix:
   the nearest edge within a quarter period, signed (tests with a negative delay).
@@ -244,6 +252,15 @@ project's benches, before the sign-off run that the README names).
   | rail with 230 tiles, limiter on VDD | 44.7 |
   | rail, limiter's stages on VA | 46.7 |
   | rail, limiter's stages and CLK buffer on VA | 22.8 |
+  | the same with CLK on its own rail and vt_ca extracted (the design as it stands) | 60.3 |
 
-  The sign-off run gives every corner (README, Results).
+  The rows up to 22.8 ns simulate vt_ca's schematic. With the drawn core the charge amplifier's
+  1 MHz transfer from VDD is about three times the schematic's (psrr, tt and ff_hot: CAO 0.39 to
+  0.48 against 0.13 mV/V, DO 9.3 to 9.9 against 2.3 to 2.7 mV/V). Within the core the input
+  pair's common source TAIL takes 1.75 mV/V against 0.90 and the first stage's output 1.64
+  against 0.80 (scratch .ac of the chip, tt). So the layout couples the rail into the input
+  stage, and the pair's gate capacitance on INN carries TAIL's ripple onto the virtual ground.
+  What remains to try is the layout's coupling into TAIL and the first stage, and a cascoded
+  tail, which the headroom at VCM = VA/2 allows only with a smaller tail vds_sat. The row stays
+  in signoff/pending with these figures; the sign-off run gives every corner (README, Results).
 
