@@ -140,7 +140,7 @@ unless the row says schematic.
      - keep that run and its listed miss; add a power-on start, VDD from 0 in 10 us, 1 nm
      - the first circuit's startrest review run is kept with its listed miss
        (runs/review-results.md); the power-on start (poweron) at five corners and 30 seeds at tt
-       and ss_cold (runs/review-poweron.md)
+       and ss_cold (runs/review-poweron_logs.md)
      - see R3-15
    * - R3-4
      - Ratio devices copied with m take one mismatch draw
@@ -237,6 +237,8 @@ unless the row says schematic.
        to CAO and every AC-coupled node to its pseudo-resistor's far end through small lvt
        switches, which leave the small-signal resistances as they were
      - power_on row at tt in CI (poweron bench: 10 nm 2.79 ms after the ramp, sign-off run in
-       CI); the review run at five corners and 30 seeds at tt and ss_cold
-       (runs/review-poweron.md)
-     - closed at tt; the review run gives every corner and seed
+       CI); the review run (runs/review-poweron_logs.md): 0.74 to 4.07 ms at the five corners;
+       4 of 30 samples at tt and 5 of 30 at ss_cold take longer than 5 ms, and five of those do
+       not reach 10 nm within 6 ms
+     - closed at tt and at every corner; the mismatch misses are listed (signoff/pending,
+       poweron-mismatch-misses)

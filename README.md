@@ -104,7 +104,12 @@ Under the ripple VA carries 9.5 to 12.2 mV p-p and DO 1.3 to 2.1 mV p-p (ripple 
 
 The review runs (`make review`, recorded in runs/review-STEP.md) add the power-on start at every
 corner and in 30 mismatch samples at tt and ss_cold, the supply transfer (psrr), the block
-benches and the headroom. The crossings of the specification's ranges (`make crossings`,
+benches and the headroom. From a 10 us ramp the oscillation reaches 10 nm 0.74 to 4.07 ms after
+the ramp at the five corners. With mismatch, 4 of 30 samples at tt and 5 of 30 at ss_cold take
+longer than 5 ms, and five of them do not reach 10 nm within 6 ms; they are listed in
+signoff/pending (runs/review-poweron_logs.md, the circuit of commit 072eb1e). At 1 MHz VA takes
+0.049 to 0.071 V/V of VDD's ripple, and DO 7.5 to 10.9 mV/V against the budget's 7
+(runs/review-blocks.md). The crossings of the specification's ranges (`make crossings`,
 runs/crossings-results.md) meet every block's row at slow-cold-high-supply, fast-hot-low-supply
 and with the passives against the transistors, except the 1 MHz supply transfer, which is listed
 in signoff/pending.
@@ -137,20 +142,25 @@ planted via fault fails LVS there.
 
 ## Using it
 
-You need python3 with its venv module, make, patch, ngspice (45) and `signoff` on the PATH.
-Everything else the commands install themselves.
+You need python3 with its venv module, make, patch, ngspice (45), Magic, netgen and `signoff`
+on the PATH, and the kit under $PDK_ROOT. Everything else the commands install themselves.
 
     make demo      the oscillator at tt: frequency error, swing, power, and a start-up plot
                    (build/demo/startup.png)
-    make check     the tests, then the whole sign-off: this is CI's test command
+    make check     the tests, vt_ca's GDS, then the sign-off of both configurations: CI's command
     make test      the measurement code's and the bench resonator's tests (pytest -v)
     make sim B=freq C=ss_hot   one bench at one corner while designing
-    make review    the design review's extra runs (runs/review.toml), outside CI
+    make gds       vt_ca's GDS from layout/vt_ca.tcl (build/gds/vt_ca.gds)
+    make review    the design review's extra runs (runs/review.toml), outside CI, each step into
+                   runs/review-STEP.md; STEPS="poweron headroom" runs some of them
+    make crossings each block's shortest bench at the crossings of the specification's ranges
+                   (runs/crossings-results.md)
     make deadcore  the bias start-up bench with the start-up device removed, beside the
                    unpatched block (runs/deadcore-results.md)
+    make layout-png  the layout picture, doc/img/vt_ca_layout.png ($PYTHON_EXE, with klayout)
     make setup     the Python environment alone
 
-Every command but `make deadcore` first runs `make setup`. It makes a Python virtual environment
+Every command but `make deadcore`, `make gds` and `make layout-png` first runs `make setup`. It makes a Python virtual environment
 in .venv in the work tree (`python3 -m venv`) and installs numpy, scipy, pytest and matplotlib
 into it from PyPI, as requirements.txt lists them. Nothing is installed outside the work tree.
 Later runs install again only when requirements.txt changes, and you can delete .venv to start

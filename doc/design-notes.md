@@ -227,6 +227,13 @@ project's benches, before the sign-off run that the README names).
   around their own middle node, like X's and Y's. Their gates on RSTB stay 0.4 V or more above
   both nodes in operation. LO's duty is then 0.496 to 0.504 and the limiter's delays 9 to 74 ns
   over the five corners (scratch runs).
+- **Still open: the power-on start is slow in some mismatch samples.** The review run
+  (runs/review-poweron_logs.md) reaches 10 nm 0.74 to 4.07 ms after the ramp at the five
+  corners, but 4 of 30 samples at tt and 5 of 30 at ss_cold take longer than 5 ms, and five do
+  not reach 10 nm within 6 ms. Cause: the reset ties I5 to VCM, 30 to 50 mV below the output
+  inverter's trip point, and with mismatch the weak self-bias takes milliseconds to walk the rest.
+  Next: reset I5 and VMF to a replica of the inverter's trip point. The misses are listed in
+  signoff/pending.
 - **Still open: the limiter's edges drift apart over 200 cycles.** Half a millisecond after the
   release the limiter's delays are 9 to 74 ns at the five corners (scratch runs), but over the
   freq bench's last 20 cycles they read -50 to +149 ns, and ACT's centre skew -188 to -34 ns
