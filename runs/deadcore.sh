@@ -10,6 +10,21 @@ corners=tt,ss_cold,ss_hot,ff_cold,ff_hot
 log=$(mktemp)
 status=0
 
+# append a run's section to the results: its title, an optional line, the log and the count
+record() {
+  {
+    echo
+    echo "## $1"
+    echo
+    [ -z "$2" ] || { echo "$2"; echo; }
+    echo '```'
+    cat "$log"
+    echo '```'
+    echo
+    echo "Exit status $rc; t_us over 100 us at $over of $n corners."
+  } >> "$out"
+}
+
 # count corners whose t_us is over the 100 us limit, and corners printed at all
 count() {
   awk -F 't_us=' '/^biasup [a-z_]+:/ && NF > 1 { n++; if ($2 + 0 > 100) over++ }
@@ -54,18 +69,7 @@ echo "== biasup without the start-up device, $corners"
 rc=$?
 cat "$log"
 read -r over n < <(count)
-{
-  echo
-  echo "## Start-up device removed ($patch_file, in $copy)"
-  echo
-  echo "patch: $applied"
-  echo
-  echo '```'
-  cat "$log"
-  echo '```'
-  echo
-  echo "Exit status $rc; t_us over 100 us at $over of $n corners."
-} >> "$out"
+record "Start-up device removed ($patch_file, in $copy)" "patch: $applied"
 if [ "$n" -ne 5 ] || [ "$over" -ne 5 ]; then
   echo "FAIL: the dead core passed at $((n - over)) corners, or printed no t_us" | tee -a "$out"
   status=1
@@ -77,16 +81,7 @@ signoff sim signoff/viotick.toml biasup --corner "$corners" -j 2 --out build/dea
 rc=$?
 cat "$log"
 read -r over n < <(count)
-{
-  echo
-  echo "## Unpatched"
-  echo
-  echo '```'
-  cat "$log"
-  echo '```'
-  echo
-  echo "Exit status $rc; t_us over 100 us at $over of $n corners."
-} >> "$out"
+record "Unpatched" ""
 if [ "$rc" -ne 0 ] || [ "$n" -ne 5 ] || [ "$over" -ne 0 ]; then
   echo "FAIL: the unpatched bias block misses bias_startup, or the run failed" | tee -a "$out"
   status=1

@@ -15,7 +15,7 @@ XMT   TAIL PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 * tail 2 uA (2x the diode); weak inversion keeps its vds_sat near 0.1 V at ss_cold, 1.62 V
 XM1A  D1A  INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 XM1B  D1B  INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* input pair, 1 uA each (INN on the mirror's diode side: inverting), W/L = 32: weak inversion, gm about 27 uS; lvt leaves VCM <= 0.85 V of headroom.
+* input pair, 1 uA each (INN on the mirror's diode side: inverting), W/L = 32: weak inversion, gm about 27 uS; lvt keeps the tail saturated with VCM at VA/2.
 * Bodies on TAIL (the pair's own well, tied to its common source): a well on VDD couples the supply
 * into INP through the gate-to-body capacitance (1.3 % of VDD's 1 MHz ripple on INP, 23 times that
 * at DO through the noise gain); on TAIL the well follows the input common mode.
@@ -42,7 +42,7 @@ XR1   CAO  NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=62
 * R1 = 62 kOhm: R1 C1 pole near 26 f0 (0.85 MHz), lag at f0 theta = 2.2 deg, cancelled below;
 * at 40 f0 (39.8 kOhm) the loop's margin was 41 deg, at 26 f0 it is 56 deg (stab_diff)
 XC1   NR1  INN sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-* C1 = 3.0 pF; G = w0 R2 C1 (1 - a) = 0.84 at f0
+* C1 = 3.0 pF; G = w0 R2 C1 (1 - a) = 0.82 at f0, tt
 XR2A  DO   N2A VSS sky130_fd_pr__res_high_po w=0.35 l=175
 XR2B  N2A  N2B VSS sky130_fd_pr__res_high_po w=0.35 l=175
 XR2C  N2B  N2C VSS sky130_fd_pr__res_high_po w=0.35 l=175
@@ -60,8 +60,8 @@ XR2H  N2G  INN VSS sky130_fd_pr__res_high_po w=0.35 l=175
 XCA   CAO  INP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * CA about 32 fF, the smallest unit that keeps the ratio's edge error near 1 %
 XCB   INP  VCM sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
-* CB about 0.97 pF: with the input pair's gate (~20 fF) a = 1/33 = G theta, set so that the phase
-* at f0 is -90.0 deg at tt (benches/diff_ac.spice)
+* CB about 0.55 pF: with the input pair's gate (~20 fF) a ~ 1/19, which cancels the whole chain's
+* lag at f0 at tt, not only this block's (loopgain; the phase spread is then centred, R3-8)
 XMPA  INP  INP NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB  VCM  VCM NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pseudo-resistor holds INP's DC at VCM: two back-to-back diode PMOS, > 10 GOhm near zero bias,
