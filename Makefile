@@ -42,11 +42,10 @@ demo: setup gds
 	$(WITH_VENV) python3 -m meas.plots startup build/demo/spec/startup/tt build/demo/startup.png
 	@echo "start-up plot: build/demo/startup.png"
 
-# draw the README's plots from a sign-off run's tt benches
+# draw the datasheet's plots from a sign-off run's tt benches and values.csv
 RUN ?= build/signoff/viotick
 plots: setup
-	$(WITH_VENV) python3 -m meas.plots startup $(RUN)/spec/startup/tt doc/img/startup_tt.png
-	$(WITH_VENV) python3 -m meas.plots envelope $(RUN)/spec/envelope/tt doc/img/envelope_tt.png
+	$(WITH_VENV) python3 -m meas.plots all $(RUN) doc/img
 
 # the review runs, each step into runs/review-STEP.md; STEPS= picks some
 review: setup gds

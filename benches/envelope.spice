@@ -30,7 +30,7 @@ set wr_vecnames
 
 * run 100 cycles from 1.0 um
 save v(xm)
-tran 20n 3.06m 0 20n
+tran 100n 3.06m 0 100n
 wrdata envelope1.txt v(xm)
 
 * run 100 cycles from 2.0 um
@@ -38,7 +38,7 @@ wrdata envelope1.txt v(xm)
 alterparam xrel = 2.0e-6
 reset
 save v(xm) v(xdut.cao) v(xdut.vcm) v(xdut.do)
-tran 20n 3.06m 0 20n
+tran 100n 3.06m 0 100n
 wrdata envelope2.txt v(xm) v(xdut.cao) v(xdut.vcm) v(xdut.do)
 .endc
 .end

@@ -26,9 +26,9 @@ CCLK clk 0 20f
 .control
 set num_threads=1
 
-* run 200 cycles at a 20 ns step
+* run 200 cycles at a 100 ns step
 save v(xm) v(xt) v(xdut.do) v(xdut.vcm) v(xdut.lo) v(act) v(vdd)
-tran 20n 6.15m 0 20n
+tran 100n 6.15m 0 100n
 
 * write the table for meas.post freq
 set wr_singlescale

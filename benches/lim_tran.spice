@@ -41,6 +41,7 @@ meas tran amax max v(act) from=t0 to=t1
 meas tran amin min v(act) from=t0 to=t1
 let act_pp_v = amax - amin
 let g_act = act_pp_v/vd
+let act_mid_v = (amax + amin)/2
 let a10 = amin + 0.1*act_pp_v
 let a50 = amin + 0.5*act_pp_v
 let a90 = amin + 0.9*act_pp_v
@@ -71,6 +72,7 @@ echo "delay_fall_ns = $&delay_fall_ns"
 echo "lo_duty = $&lo_duty"
 echo "act_pp_v = $&act_pp_v"
 echo "g_act = $&g_act"
+echo "act_mid_v = $&act_mid_v"
 echo "act_rise_ns = $&act_rise_ns"
 echo "act_fall_ns = $&act_fall_ns"
 echo "act_skew_ns = $&act_skew_ns"

@@ -45,5 +45,14 @@ echo "lim_gain = $&lim_gain"
 echo "lim_phase_deg = $&lim_phase_deg"
 echo "act_gain = $&act_gain"
 echo "act_phase_deg = $&act_phase_deg"
+
+* sweep f0 +-0.2 % for the datasheet plot
+* the span is seven of the resonator's 18 Hz bandwidths: 41 points resolve its peak and phase slope
+ac lin 41 32702.464 32833.536
+let loop_re = real(v(act)/v(drv))
+let loop_im = imag(v(act)/v(drv))
+set wr_singlescale
+set wr_vecnames
+wrdata loopgain.txt loop_re loop_im
 .endc
 .end

@@ -27,7 +27,7 @@ set num_threads=1
 
 * run 26 cycles
 save v(clk) v(vdd) v(vsup) i(vsup)
-tran 20n 0.8m 0 20n
+tran 100n 0.8m 0 100n
 
 * average over CLK's 5th to 25th rising edge
 let vh = v(vdd)[0]/2

@@ -21,7 +21,7 @@ save v(xm) v(xdut.rstb)
 * stop once the displacement reaches 10 nm, ten times its release
 stop when v(xm) > 0.01
 stop when v(xm) < -0.01
-tran 20n 6.01m 0 20n
+tran 100n 6.01m 0 100n
 let tend = time[length(time)-1]
 meas tran trel when v(xdut.rstb)=0.5 rise=1
 let t_release_us = (trel - 10u)*1e6

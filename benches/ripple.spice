@@ -28,7 +28,7 @@ set num_threads=1
 let c0 = 1/32768
 * ---- run 1: release at 1.0 um
 save v(xm)
-tran 20n 0.61m 0 20n
+tran 50n 0.61m 0 50n
 meas tran p1a max v(xm) from=3.0e-5 to=1.22e-4
 meas tran p1b max v(xm) from=4.88e-4 to=5.80e-4
 * keep the run's figures as variables: the next run makes a new plot
@@ -37,7 +37,7 @@ set p1b = "$&p1b"
 * ---- run 2: release at 2.0 um
 alterparam xrel = 2.0e-6
 reset
-tran 20n 0.61m 0 20n
+tran 50n 0.61m 0 50n
 meas tran p2a max v(xm) from=3.0e-5 to=1.22e-4
 meas tran p2b max v(xm) from=4.88e-4 to=5.80e-4
 set p2a = "$&p2a"
@@ -55,7 +55,7 @@ alterparam xrel = $&xssm
 alterparam rip = 0.1
 reset
 save v(xm) v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y) v(xdut.va)
-tran 20n 1.835m 0 20n
+tran 50n 1.835m 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(xm) v(clk) v(vdd) v(xdut.vcm) v(xdut.cao) v(xdut.do) v(xdut.xlim.x) v(xdut.xlim.y) v(xdut.va)

@@ -28,7 +28,7 @@ set num_threads=1
 * run until 0.45 um, or 320 cycles
 save v(xm)
 stop when v(xm) > 0.451
-tran 20n 9.77m 0 20n
+tran 100n 9.77m 0 100n
 
 * count cycles from the release
 meas tran t45 when v(xm)=0.45 rise=1

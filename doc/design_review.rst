@@ -2,8 +2,8 @@ Viotick design review
 =====================
 
 This table holds every finding of Viotick's design reviews: the review of the plan (DR1 to
-DR11), the second review of the plan (R2-1 and R2-2), and the review of the first circuit (R3-1
-to R3-15). For each you find the failing case, its severity, the fix or the reason for none, the
+DR11), the second review of the plan (R2-1 and R2-2), the review of the first circuit (R3-1
+to R3-15), and what the third stage's own runs found (N1 and N2). For each you find the failing case, its severity, the fix or the reason for none, the
 test or run that shows it closed with its result, and its state. The sign-off run is
 ``signoff run signoff/viotick.toml`` (the README names its date and commit). The review run is
 ``make review``, each step recorded in runs/review-STEP.md (runs/review-results.md holds the first
@@ -114,8 +114,10 @@ unless the row says schematic.
      - high
      - rst_n pulsed low before every window; done still low a stated timeout after the window
        fails
-     - the counter's logic bench, a good run then a run with CLK stopped
-     - open: the counter is not built (signoff/pending)
+     - logic bench (meas/logic.py): in d_cosim on the model's CLK, a good run then a run with the
+       clock stopped reads done low at the timeout, pass low; the Icarus protocol cases add a
+       stopped clock after a good run and a reset mid-window (logic_bench row in CI)
+     - closed
    * - R3-1
      - The ripple row is missed four to six times over (dper_pp 204 to 298 ns against 50 ns)
      - high
@@ -242,3 +244,22 @@ unless the row says schematic.
        not reach 10 nm within 6 ms
      - closed at tt and at every corner; the mismatch misses are listed (signoff/pending,
        poweron-mismatch-misses)
+   * - N1
+     - Under its own input noise the limiter toggles 1 to 4 times at each crossing, and CLK
+       with it, so the counter counts glitch bursts (noise bench: 6.6 to 10.7 mV rms at DO,
+       rate 1.2 to 4.9 times the slope at 1.0 um)
+     - high
+     - CLK leaves the loop through a glitch filter: about 1 us of RC into a Schmitt trigger on
+       VK, outside the loop; LO and ACT keep their bursts until vt_ca's first-stage mirror is
+       made quieter
+     - chatter bench (DO's .noise rms injected as a seeded random current), row
+       clk_single_edges at every corner in CI: no extra CLK edge; LO 10 to 66 extra edges in
+       17 or 18 cycles (scratch runs)
+     - closed for CLK; LO and ACT listed (signoff/pending, lo-act-chatter)
+   * - N2
+     - CI took 72 minutes with the extracted core, against 25
+     - medium
+     - a 100 ns maximum step in the long transients (50 ns in ripple), checked against 20 ns
+       at tt: every figure within 0.05 ppm, 0.02 nm and 0.01 cycles
+     - CI's clean-clone run (README, Sign-off)
+     - closed when CI's time is within its aim

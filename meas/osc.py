@@ -186,12 +186,9 @@ def read_table(path, names):
     return out
 
 
-def harmonic_residual_pp(t, x, edges, harmonics=7):
-    """Peak-to-peak of what is left of x in each cycle after a least-squares fit of a constant and
-    the first `harmonics` harmonics of that cycle's own period (edges: the cycle boundaries, e.g.
-    rising crossings).  The fit keeps the oscillation and its shape; the residual is what moves
-    faster, such as a supply ripple at thirty times the oscillation's frequency.  Returns one p-p
-    value a cycle."""
+def _harmonic_residuals(t, x, edges, harmonics):
+    """What is left of x in each cycle after a least-squares fit of a constant and the first
+    `harmonics` harmonics of that cycle's own period (edges: the cycle boundaries)."""
     t, x = _check(t, x)
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:
@@ -208,6 +205,24 @@ def harmonic_residual_pp(t, x, edges, harmonics=7):
             cols += [np.cos(k * w * (tt - a)), np.sin(k * w * (tt - a))]
         A = np.stack(cols, axis=1)
         coef, *_ = np.linalg.lstsq(A, xx, rcond=None)
-        r = xx - A @ coef
-        out.append(r.max() - r.min())
-    return np.array(out)
+        out.append((tt, xx - A @ coef))
+    return out
+
+
+def harmonic_residual_pp(t, x, edges, harmonics=7):
+    """Peak-to-peak of what is left of x in each cycle after a least-squares fit of a constant and
+    the first `harmonics` harmonics of that cycle's own period (edges: the cycle boundaries, e.g.
+    rising crossings).  The fit keeps the oscillation and its shape; the residual is what moves
+    faster, such as a supply ripple at thirty times the oscillation's frequency.  Returns one p-p
+    value a cycle."""
+    return np.array([r.max() - r.min() for _, r in _harmonic_residuals(t, x, edges, harmonics)])
+
+
+def harmonic_residual_rms(t, x, edges, harmonics=7):
+    """Time-weighted rms of the same residual over all the cycles together."""
+    num = den = 0.0
+    for tt, r in _harmonic_residuals(t, x, edges, harmonics):
+        dt = np.diff(tt)
+        num += np.sum(0.5 * (r[1:] ** 2 + r[:-1] ** 2) * dt)
+        den += tt[-1] - tt[0]
+    return float(np.sqrt(num / den))

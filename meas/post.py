@@ -131,6 +131,28 @@ def ripple(tab):
     return out
 
 
+def chatter(tab):
+    """Rising edges of CLK and of LO through VDD/2 beyond one a cycle, counted between the
+    displacement's second and last rising crossings, and the noise left at DO about each
+    cycle's harmonic fit."""
+    t = tab["time"]
+    xe = osc.crossings(t, tab["v(xm)"], 0.0, "rise")
+    if xe.size < 12:
+        raise MeasureError(f"only {xe.size} cycles of the displacement: the run must hold 20")
+    a, b = xe[1], xe[-1]
+    cycles = xe.size - 2
+    half = 0.5 * tab["v(vdd)"]
+    out = {"cycles": cycles}
+    for name, col in (("clk_extra_edges", "v(clk)"), ("lo_extra_edges", "v(xdut.lo)")):
+        e = osc.crossings(t, tab[col] - half, 0.0, "rise")
+        n = int(np.sum((e >= a) & (e < b)))
+        if n < cycles:
+            raise MeasureError(f"{col} rose {n} times in {cycles} cycles: it misses edges")
+        out[name] = n - cycles
+    out["do_noise_mv"] = 1e3 * osc.harmonic_residual_rms(t, tab["v(xdut.do)"], xe[1:])
+    return out
+
+
 def testmode(tab):
     """Cycles after TEST falls until every later period is within 30 ppm of the twin's (DR7), and
     the largest CAO - VCM excursion after each TEST edge beyond the swing before the first."""
@@ -162,6 +184,7 @@ BENCHES = {
     "envelope": (("envelope1.txt", "envelope2.txt"),
                  (["v(xm)"], ["v(xm)", "v(xdut.cao)", "v(xdut.vcm)", "v(xdut.do)"]), envelope),
     "testmode": ("testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"], testmode),
+    "chatter": ("chatter.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.lo)", "v(xdut.do)"], chatter),
     "ripple": ("ripple.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)",
                               "v(xdut.va)"], ripple),
 }

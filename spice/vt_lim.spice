@@ -102,9 +102,28 @@ XPG2  I5   I5  NPG NPG sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 * discharges a divider to VSS; the ratio puts the trip point near VDD/2, where VMF sits
 XNLO  LO   I5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPLO  LO   I5  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-* CLK: its own inverter from I5 (same sign as LO), on VK, into the counter's ~20 fF
-XNCK  CLK  I5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPCK  CLK  I5  VK  VK  sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* ---- CLK: a glitch filter off the loop, on VK. Noise at DO (noise bench) can toggle the limiter
+* more than once at a crossing; those bursts last under a microsecond, so an RC of ~1 us into a
+* Schmitt trigger passes each edge once, ~1 us late, which the counter does not see
+* CKA: its own inverter from I5, same sign as LO
+XNCK  CKA  I5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPCK  CKA  I5  VK  VK  sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* RF ~2 MOhm, CF ~0.5 pF: tau ~1 us, 3 % of a period; VK gives ~1 pC an edge
+XRF   CKA  CKF VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XCF   CKF  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Schmitt trigger: thresholds 0.60 and 0.28 of VK at tt (0.62 and 0.26 at ss_cold, 0.60 and
+* 0.29 at ff_hot), so the rising and falling delays (0.9 and 1.3 tau) keep the duty within 1.5 %;
+* L = 4 holds the through current of the slow input at 2 to 4 uA, where L = 0.5 took 19 uA and
+* pulled VK down 0.35 V
+XSN1  SNX  CKF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSN2  CKS  CKF SNX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSN3  VK   CKS SNX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSP1  SPX  CKF VK  VK  sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSP2  CKS  CKF SPX VK  sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSP3  VSS  CKS SPX VK  sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* output inverter into the counter's ~20 fF
+XNCO  CLK  CKS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPCO  CLK  CKS VK  VK  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * CLK's local rail VK: VDD through ~200 kOhm into ~20 pF (4 us), so its trip point stays off the
 * supply's ripple; at tt VK sits ~40 mV below VDD and dips ~90 mV at each of CLK's edges
 XRK   VDD  VK   VSS sky130_fd_pr__res_high_po w=0.35 l=200

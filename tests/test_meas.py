@@ -280,3 +280,53 @@ def test_post_ripple_known_deviation(tmp_path, monkeypatch, capsys):
     assert out["rip_lim_uv"] == pytest.approx(4000 + 40, rel=0.2)
     assert out["rip_va_uv"] == pytest.approx(12000, rel=0.2)
     assert out["rip_cao_floor_uv"] < 1
+
+
+# ---- chatter -----------------------------------------------------------------------------------
+
+def _chatter_table(n_cycles=20, glitches=0, clk_glitches=0, noise=0.0, step=25e-9):
+    """Displacement, CLK and LO square waves in phase with it, and DO as a sine with white noise;
+    `glitches` extra LO pulses (and `clk_glitches` CLK pulses) of 100 ns just after a rising edge
+    in as many cycles from the third on."""
+    t = np.arange(0.0, n_cycles / F0, step)
+    ph = (t * F0) % 1.0
+    xm = np.sin(2 * np.pi * F0 * t)
+    sq = np.where(ph < 0.5, 1.8, 0.0)
+    lo, clk = sq.copy(), sq.copy()
+    for k in range(glitches):
+        c = (3 + k) / F0
+        lo[(t > c + 200e-9) & (t < c + 300e-9)] = 0.0
+    for k in range(clk_glitches):
+        c = (3 + k) / F0
+        clk[(t > c + 200e-9) & (t < c + 300e-9)] = 0.0
+    rng = np.random.default_rng(7)
+    do = 0.9 + 0.2 * xm + noise * rng.standard_normal(t.size)
+    return {"time": t, "v(xm)": xm, "v(clk)": clk, "v(vdd)": np.full(t.size, 1.8),
+            "v(xdut.lo)": lo, "v(xdut.do)": do}
+
+
+def test_harmonic_residual_rms_known_noise():
+    tab = _chatter_table(noise=2e-3)
+    edges = osc.crossings(tab["time"], tab["v(xm)"], 0.0, "rise")
+    assert osc.harmonic_residual_rms(tab["time"], tab["v(xdut.do)"], edges) == \
+        pytest.approx(2e-3, rel=0.05)
+    t, x = sine(F0, 10, step=100e-9)
+    assert osc.harmonic_residual_rms(t, x, osc.crossings(t, x, 0.0, "rise")) < 1e-6
+
+
+@pytest.mark.parametrize("lo_g, clk_g", [(5, 0), (0, 3), (2, 4)])
+def test_post_chatter_counts_extra_edges(lo_g, clk_g):
+    out = post.chatter(_chatter_table(glitches=lo_g, clk_glitches=clk_g, noise=1e-3))
+    assert out["lo_extra_edges"] == lo_g
+    assert out["clk_extra_edges"] == clk_g
+    assert out["cycles"] == 17
+    assert out["do_noise_mv"] == pytest.approx(1.0, rel=0.1)
+
+
+def test_post_chatter_fails_on_missed_edges_and_short_runs():
+    tab = _chatter_table()
+    tab["v(clk)"] = np.where(tab["time"] > 10 / F0, 0.0, tab["v(clk)"])
+    with pytest.raises(MeasureError, match="misses edges"):
+        post.chatter(tab)
+    with pytest.raises(MeasureError, match="cycles"):
+        post.chatter(_chatter_table(n_cycles=8))

@@ -10,6 +10,7 @@ import pytest
 from meas import osc
 
 F0 = 32768.0
+STEP = 100e-9
 HERE = Path(__file__).resolve().parent
 
 
@@ -28,7 +29,8 @@ def ringdown(tmp_path_factory):
 
 @pytest.mark.parametrize("temp_c", [-40, 27, 85])
 def test_twin_q_and_frequency(ringdown, temp_c):
-    """Q within 0.5 % of 2000 sqrt(300/T), frequency within 2 ppm of f0, at the benches' step."""
+    """Q within 0.5 % of 2000 sqrt(300/T), and frequency within 2 ppm of the trapezoidal rule's
+    f0 at the benches' step, which rotates the phase by 2 atan(w0 h / 2) a step."""
     tab = osc.read_table(ringdown / f"ringdown_{temp_c}.txt", ["v(xt)"])
     t, x = tab["time"], tab["v(xt)"]
     mids, pk = osc.cycle_peaks(t, x)
@@ -37,6 +39,10 @@ def test_twin_q_and_frequency(ringdown, temp_c):
     q_model = 2000 * math.sqrt(300 / (temp_c + 273.15))
     assert q == pytest.approx(q_model, rel=0.005)
     f = osc.frequency(t, x, 0.0, "rise")
-    assert abs(osc.error_ppm(f, F0)) < 2.0
+    x_half = math.pi * F0 * STEP
+    f_trap = F0 * math.atan(x_half) / x_half
+    assert abs(osc.error_ppm(f, f_trap)) < 2.0
+    # the warp itself, about -35 ppm, is what the twin cancels in err_ppm
+    assert osc.error_ppm(f_trap, F0) == pytest.approx(-35.3, abs=0.5)
     # the release: 1.5 um with full velocity, so the first peak is 1.5 um less one quarter cycle's decay
     assert pk[0] == pytest.approx(1.5 * math.exp(-math.pi * 1.25 / q_model), rel=1e-3)

@@ -1,5 +1,5 @@
 * twin_ringdown: the bench resonator's twin ringing down alone, at the transient settings of every
-* chip bench (trap, 20 ns maximum step, reltol 1e-4), at -40, 27 and 85 C
+* chip bench (trap, 100 ns maximum step, reltol 1e-4), at -40, 27 and 85 C
 .include ../../benches/resonator.spice
 .option reltol=1e-4
 XTW xt vt_twin x0=1.5e-6
@@ -9,7 +9,7 @@ set wr_singlescale
 set wr_vecnames
 foreach tc -40 27 85
   option temp=$tc
-  tran 20n 3.06m 0 20n
+  tran 100n 3.06m 0 100n
   wrdata ringdown_{$tc}.txt v(xt)
 end
 .endc

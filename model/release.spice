@@ -1,0 +1,40 @@
+* transistors' releases for the model
+.include $ROOT/benches/resonator.spice
+.include $ROOT/spice/viotick.spice
+.param xrel = 1.0e-6
+
+* supply through 1 Ohm, rotor at 5 V
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+VROT rot 0 5
+
+* resonator released at xrel
+XRES act sense rot xm vt_resonator x0={xrel}
+XDUT vdd 0 sense act tone test clk viotick
+.nodeset v(xdut.vcm)={0.47*vdd}
+
+* tester: TEST low, TONE at VCM's level, the counter's clock load
+VTST tst 0 0
+RTST tst test 1k
+VTON ton 0 {0.47*vdd}
+RTON ton tone 1k
+CCLK clk 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* run 20 cycles from 1.0 um
+save v(xm)
+tran 100n 0.61m 0 100n
+wrdata release1.txt v(xm)
+
+* run 20 cycles from 2.0 um
+alterparam xrel = 2.0e-6
+reset
+save v(xm)
+tran 100n 0.61m 0 100n
+wrdata release2.txt v(xm)
+.endc
+.end

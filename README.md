@@ -37,7 +37,7 @@ netlist. The other blocks are transistor schematics with estimated wire loads.
         | DO   (-90 deg)                                                 +-----^------+
    +----v------------------------------+                                       | LO (on VDD)
    | vt_lim: AC-coupled, self-biased    |---------------------------------------+
-   |  limiter, 4 differential stages    |---> CLK (own filtered rail; self-test counter, not built yet)
+   |  limiter, 4 differential stages    |---> CLK (glitch filter on its own rail) -> rtl/vt_selftest.sv
    +------------------------------------+
    vt_rail: VDD -> 3.6 kOhm -> VA, 820 pF to VSS; VA feeds vt_bias, vt_ca, vt_diff, vt_lim's stages
    vt_bias: beta multiplier with start-up and power-on reset (RST, RSTB), 1 uA sinks to each
@@ -142,8 +142,9 @@ planted via fault fails LVS there.
 
 ## Using it
 
-You need python3 with its venv module, make, patch, ngspice (45), Magic, netgen and `signoff`
-on the PATH, and the kit under $PDK_ROOT. Everything else the commands install themselves.
+You need python3 with its venv module, make, patch, ngspice (45), Magic, netgen, OpenVAF,
+Icarus Verilog, Yosys, OpenROAD and `signoff` on the PATH, the kit under $PDK_ROOT, and
+OpenROAD-flow-scripts under $FLOW_HOME. Everything else the commands install themselves.
 
     make demo      the oscillator at tt: frequency error, swing, power, and a start-up plot
                    (build/demo/startup.png)
@@ -179,8 +180,8 @@ Each chip bench sustains the bench resonator with the whole chip (viotick, every
 transistors). The resonator is released at zero displacement with full velocity, so
 x = x0 sin(w0 t) from the first cycle. The supply comes through 1 Ohm, TEST and TONE through the
 tester's 1 kOhm each (TEST low, TONE at VCM's level, unless the bench says otherwise), and CLK
-carries the counter's 20 fF. Every transient uses trapezoidal integration with a 20 ns maximum
-step and the sign-off's reltol of 1e-4. Where a figure comes from meas.post, the deck writes a
+carries the counter's 20 fF. Every transient uses trapezoidal integration with a 100 ns maximum
+step (50 ns in the ripple bench) and the sign-off's reltol of 1e-4. Where a figure comes from meas.post, the deck writes a
 waveform table and `python3 -m meas.post BENCH` prints the figures.
 
 | bench | run | figures printed |

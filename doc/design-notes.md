@@ -30,10 +30,15 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
 - **Bias distribution**: each biased block holds its own PMOS diode at its IB port and vt_bias
   sinks 1 uA (0.7 to 1.5 uA over the corners) into it from an NMOS mirror, so every PMOS line is
   made and decoupled against VDD inside the block it feeds.
-- **Transient step 20 ns, not 50 ns**: with the twin at a 50 ns maximum step its frequency read
-  -8.9 ppm against the analytic f0, over the 2 ppm that the plan allows; at 20 ns it reads
-  -1.4 ppm (tests/test_resonator.py, the twin at -40, 27 and 85 C). The twin still cancels the
-  rest in err_ppm.
+- **Transient step 100 ns, not 50 ns** (50 ns for the ripple bench). The chip benches with the
+  extracted core took up to 29 minutes a run at 20 ns, so CI missed its time. At tt, with the
+  decks of the final circuit, the figures read the same at 50 and 100 ns as at 20 ns: err_ppm
+  1.76 (1.8 at 20 ns), dx_1um_nm 58.0, dx_2um_nm -87.7, xss_um 1.398, startup 149.2 cycles, and
+  the ripple bench at 50 ns 60.1 ns (60.3). The twin's own error grows as the trapezoidal rule's
+  warp, (w0 h)^2 / 12, to -33.8 ppm at 100 ns inside the chip bench, over the 2 ppm that the plan
+  asks of it. Both resonators see the same steps, so the warp cancels in err_ppm, and
+  tests/test_resonator.py holds the twin to the warp's closed form within 2 ppm instead. The
+  ripple bench keeps 50 ns, since its 1 MHz square sets the steps there anyway.
 
 - **Input pairs' wells on their common source** (vt_diff, vt_lim's first stage; vt_ca had it from
   its first cut). The plan has "PMOS input pairs in their own wells" without saying where the well
@@ -271,3 +276,54 @@ project's benches, before the sign-off run that the README names).
   tail, which the headroom at VCM = VA/2 allows only with a smaller tail vds_sat. The row stays
   in signoff/pending with these figures; the sign-off run gives every corner (README, Results).
 
+
+### Third stage: the model, the counter, noise
+
+Figures name their scratch run (`signoff sim` of the project's benches at one corner, vt_ca
+extracted) unless they name the sign-off run in the README.
+
+- **The limiter toggled several times at each crossing under its own input noise.** The noise
+  bench reads 6.6 to 10.7 mV rms at DO from 10 f0 up to the limiter's bandwidth, against a slope
+  of only 34 to 42 mV/us at 1.0 um, and the noise's rate of change is 1.2 to 4.9 times that slope.
+  Most of it is the charge amplifier's first-stage mirror (its 1 x 1 um NMOS pair, thermal and
+  flicker) at about 310 nV/rtHz at CAO near 1 MHz, which the differentiator lifts by R2/R1, about
+  22, above its R1 C1 pole. A transient with that noise injected (benches/chatter.spice) showed
+  LO rising 10 to 66 times more than the 17 or 18 cycles at the five corners, and the first cut's
+  CLK, an inverter from the same node, did the same: the counter would have counted a glitch
+  burst at every edge. Transient devices are silent in ngspice, so no other bench could see it.
+  Fix: CLK now leaves the loop through a glitch filter on VK, an inverter, about 2 MOhm and
+  0.5 pF (tau about 1 us) and a Schmitt trigger (thresholds 0.60 and 0.28 of VK at tt). Each
+  burst lasts under a microsecond, so CLK passes each edge once, about 1.4 us after LO. The
+  chatter bench reads no extra CLK edge at any corner with 1.03 to 1.16 times DO's .noise rms
+  injected; its row clk_single_edges holds it. The delay is outside the loop, so the frequency is
+  untouched. LO and ACT still chatter at each crossing: the resonator filters ACT's bursts, and
+  the next step is a quieter first-stage mirror in vt_ca (a longer, larger NMOS pair), which needs
+  the layout drawn again. It is listed in signoff/pending.
+- **The glitch filter's first cut pulled its own rail down.** With 0.5 um Schmitt devices and
+  1 MOhm into 1 pF, the slow input's through current (19 uA) and the RC's charge dipped VK by
+  0.35 V at each edge, and CLK's period wandered by 109 ns p-p with LO steady to 0.2 ns (a
+  13-cycle scratch run at tt). Fix: L = 4 um in the Schmitt trigger (2 to 4 uA) and 2 MOhm into
+  0.5 pF; VK now dips 150 mV and CLK's period holds to 0.95 ns p-p at a 10 ns step. At the
+  benches' 50 ns step the same run reads 9.8 ns, a numerical floor of the slow regenerative
+  switch, which the ripple bench's CLK periods carry.
+- **The model would not solve its operating point.** OpenVAF's model divided by half of
+  V(VDD, VSS), which ngspice's first iteration holds at 0, and every iteration after it read NaN.
+  Fix: the limiter's half swing is floored at 0.1 V.
+- **The twin's own error at 100 ns** is the trapezoidal rule's warp and cancels in err_ppm (the
+  departure above); tests/test_resonator.py now holds the twin to the warp's closed form.
+
+### The model (model/viotick.va)
+
+The model is the chain as its equations: the charge amplifier as a transimpedance
+-(rpr || cf) / (1 + s / 2 pi fca) from SENSE, held at VCM, to CAO; the differentiator as
+-(gdif / w0) s with a first-order section for its phase at f0; a tanh limiter with the measured
+small-signal gain, sign and phase; and ACT's measured swing and centre through the follower's
+output resistance. It is continuous time only. The model bench (meas/model.py) takes every
+parameter at the running corner from block decks on the sign-off's netlists: cf from the extracted
+vt_ca's transimpedance at f0, rpr from its real part at 1 Hz, fca from its 3 dB point
+(model/ca_z.spice); gdif and the lag from benches/diff_ac.spice; the limiter's gain and lag from
+benches/lim_ac.spice; ACT's swing and centre from benches/lim_tran.spice; the follower's output
+resistance from model/buf_rout.spice. The transistors' releases at 1.0 and 2.0 um, 20 cycles
+each (model/release.spice), and the model's same releases are fitted as in the envelope bench. In
+scratch runs at the five corners the model's x_ss lies within -1.4 to +0.9 % of the transistors'
+(1.15 to 1.75 um), and it starts from 1 pm to 90 % of its swing in 42 to 52 ms.
