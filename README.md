@@ -7,6 +7,9 @@ frequency within 30 ppm of the resonator's own f0 and sets a proof-mass swing of
 
 The circuits are hand-written SPICE, one leaf block to a file in spice/. The benches are plain
 ngspice decks in benches/. The measurement code is Python in meas/, with pytest tests in tests/.
+A Verilog-A model (model/viotick.va) takes its parameters from the block benches at each corner.
+The self-test counter is synthesisable SystemVerilog (rtl/vt_selftest.sv), routed by the kit's
+OpenROAD flow (flow/). doc/datasheet.md is the datasheet.
 The sign-off configurations are in signoff/. The charge amplifier vt_ca is drawn in Magic from
 the kit's device generators (layout/vt_ca.tcl) and the chip benches simulate its extracted
 netlist. The other blocks are transistor schematics with estimated wire loads.
@@ -159,6 +162,9 @@ OpenROAD-flow-scripts under $FLOW_HOME. Everything else the commands install the
     make deadcore  the bias start-up bench with the start-up device removed, beside the
                    unpatched block (runs/deadcore-results.md)
     make layout-png  the layout picture, doc/img/vt_ca_layout.png ($PYTHON_EXE, with klayout)
+    make sim B=model C=ff_hot  the Verilog-A model against the transistors at one corner
+    make sim B=logic  the counter on the model's clock in d_cosim, and its protocol cases
+    make plots     the datasheet's plots from a sign-off run (RUN=build/signoff/viotick)
     make setup     the Python environment alone
 
 Every command but `make deadcore`, `make gds` and `make layout-png` first runs `make setup`. It makes a Python virtual environment
@@ -200,6 +206,12 @@ waveform table and `python3 -m meas.post BENCH` prints the figures.
 | testgain | .ac on vt_ca in TEST, tone through 1 kOhm, CAO loaded by the real differentiator | gain_vv, gain_ph_deg |
 | stab_ca, stab_diff | .ac, the OTA's loop broken by double injection with its real loads | pm_deg, ugf_hz (and gbw_hz, t_f0_db) |
 | headroom | the chip at rest, operating point | each OTA device's vds - vdsat in mV, hr_min_mv, va_v, vcm_v, vcm_from_centre_mv (VCM against VA/2), room_low_v, room_high_v (VCM to 0.15 V and to VA - 0.15 V) |
+| noise | .noise and .ac with the loop cut as in loopgain, Rm's noise as a real 34.6 MOhm | a_do_mv and slope_mv_per_us (DO at 1.0 um), lim_gain, f_lim_hz (the limiter's 3 dB band), vn_f0_nv (spot noise at DO, f0), vn_f0_rm_nv (Rm's share), vn_do_uv (rms from f0/10 to f_lim), jitter_ps (period jitter sqrt(2) vn / slope), vn_rate_mv_per_us (the noise's rms rate), and noise.txt for the plot; estimates from .noise |
+| chatter | release at 1.0 um, 20 cycles, with DO's .noise rms from 10 f0 to 10 MHz injected as a seeded random current at the differentiator's summing node | vn_do_mv, inoise_na, cycles, clk_extra_edges and lo_extra_edges (rising edges beyond one a cycle), do_noise_mv (the noise the run carried at DO) (meas.post) |
+| model | command: block decks at the corner give the Verilog-A model's parameters; the transistors' and the model's releases at 1.0 and 2.0 um (20 cycles each), and the model from 1 pm | xss_tr_um, xss_model_um, xss_err_pct, t90_ms, and each parameter (meas/model.py) |
+| logic | command, tt: the model's CLK into the counter in ngspice's d_cosim (Icarus): windows of 64 periods with expected exact, +-1 and +-2, a good run then a stopped clock; then the protocol cases in Icarus alone | model_clock_hz, cosim_failures, protocol_failures, failures (meas/logic.py) |
+| logic_reset | command: Icarus, every output after reset with the inputs at 0, 1, X and Z | unknown_bits (tb/icarus.sh) |
+| flow | command: the kit's OpenROAD flow on sky130hd, slow and fast corners with a 5 % derate | violations (routing DRC and antenna), setup_slack_ns, hold_slack_ns (flow/run.sh) |
 
 The block benches (diff_ac, ca_op, ca_pr, lim_ac, lim_tran) print their figures by name; the
 review configuration runs them. stab_ca breaks vt_ca's loop inside the block, so it simulates
@@ -230,14 +242,17 @@ command's last line is its verdict:
 - **SIGNOFF OPEN**: everything that failed stands in signoff/pending.
 - **SIGNOFF FAIL**: something that failed is not on the pending list.
 
-signoff/pending lists every row not met yet, with its best figure and reason. It also lists every
-part of the specification not built yet: the Verilog-A model, the self-test counter with its
-benches and flow, and their faults.
+signoff/pending lists every row not met yet, with its best figure and reason, and the review
+runs' listed misses. Every part of the specification is built; the design review's displacement
+release beside the velocity release (DR1) is not, and it is listed.
 
 `make check` signs off two configurations. signoff/viotick.toml holds the locked rows, the
-project's own rows (the loop's gain and phase in 30 mismatch samples at every corner, and the
-start from a supply ramp at tt) and four planted faults: R2 at a tenth, the divider's lower
-resistor at a tenth, and vt_bias's start-up device left out, each a patch in tests/faults/.
+project's own rows (the loop's gain and phase in 30 mismatch samples at every corner, the start
+from a supply ramp at tt, one CLK edge a cycle under DO's noise at every corner, and the model's
+own swing at tt) and five planted faults, each a patch in tests/faults/: R2 at a tenth (fails
+the loop phase), the divider's lower resistor at a tenth (fails the typical swing, and again
+through the model, the model's swing), the counter's pass window widened to +-2 (fails the logic
+bench), and vt_bias's start-up device left out (fails the bias start-up).
 signoff/vt_ca.toml signs off the drawn charge amplifier alone (kind analog): DRC in both of the
 kit's decks, LVS, the extracted netlist, one row from benches/ca_block.spice, and the planted
 layout fault, one CF unit's via left out.
@@ -274,11 +289,15 @@ The clean-clone CI run's own times are in its log (`== CI time`).
 | spice/viotick.spice | the top level, with estimated wire loads |
 | benches/resonator.spice | the bench resonator and its twin, for the frequency reference |
 | benches/*.spice | one deck for each locked bench, plus the review decks |
-| meas/osc.py, meas/post.py, meas/plots.py | measurements on the benches' waveform tables, and plots |
+| meas/osc.py, meas/post.py, meas/plots.py | measurements on the benches' waveform tables, and the datasheet's plots |
 | tests/ | pytest tests of the measurement code and the twin resonator; tests/faults/ holds the planted faults and the dead-core patch |
 | signoff/ | the locked limits (copied unchanged), viotick.toml (the chip, kind models), vt_ca.toml with vt_ca.limits.toml (the drawn charge amplifier, kind analog), the pending list |
 | runs/ | the review and crossings configurations, their scripts and the dead-core script, with their recorded results |
 | requirements.txt | the Python packages that `make setup` installs into .venv |
+| model/viotick.va, model/*.spice | the Verilog-A model and the decks that the model bench runs |
+| meas/model.py, meas/logic.py | the model bench and the counter's bench around the model |
+| rtl/vt_selftest.sv, tb/, flow/ | the self-test counter, its Icarus benches and d_cosim top, and its flow script |
+| doc/datasheet.md | the datasheet |
 | doc/design-notes.md, doc/design_review.rst | departures from the plan and design failures; the review table |
 
 ## References
