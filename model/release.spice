@@ -20,6 +20,9 @@ VTON ton 0 {0.47*vdd}
 RTON ton tone 1k
 CCLK clk 0 20f
 
+
+* KLU: about a fifth faster than the default solver on the extracted chip
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

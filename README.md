@@ -73,60 +73,85 @@ the oscillation grows within a few milliseconds (Results).
 ## Results
 
 Every figure below comes from the sign-off run `signoff run signoff/viotick.toml` in CI's run on a
-clean clone of commit 072eb1e (2026-12-23): transistor netlists with estimated wire loads
+clean clone of commit @COMMIT@ (2026-12-23): transistor netlists with estimated wire loads
 between the blocks, and vt_ca extracted from its layout. stab_ca simulates vt_ca's schematic
-halves, because it breaks the loop inside the block. The worst corner is given where the row
-runs at several. The limits are the specification's; the last three rows are the project's own.
+halves, because it breaks the loop inside the block. The model's rows come from the Verilog-A
+model, whose parameters the same run took from the block benches. signoff's table labels every
+row "schematic" because the other blocks have no layout. The worst corner is given where the row
+runs at several. The limits are the specification's; the rows after the stretch rows are the
+project's own. doc/datasheet.md gives each figure's minimum, typical and maximum.
 
 | row (limit) | bench | tt | worst corner | met |
 |---|---|---|---|---|
 | loop gain at f0, Rm 34.6 MOhm (>= 20 dB), extracted core | loopgain | 44.5 dB | 40.4 dB (ss_cold) | yes |
-| loop phase at f0 (within +-3 deg of 360), extracted core | loopgain | +0.31 deg | -1.47 deg (ss_cold), +2.23 deg (ff_hot) | yes |
+| loop phase at f0 (within +-3 deg of 360), extracted core | loopgain | +0.31 deg | -1.46 deg (ss_cold), +2.23 deg (ff_hot) | yes |
 | frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | +1.8 ppm | -4.6 ppm (ss_cold), +9.6 ppm (ff_cold) | yes |
-| envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +58.0 nm | +23.8 nm (ss_hot) | yes |
-| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -87.7 nm | -32.8 nm (ff_cold) | yes |
+| envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +57.7 nm | +23.7 nm (ss_hot) | yes |
+| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -88.3 nm | -33.4 nm (ff_cold) | yes |
 | start-up 0.2 -> 0.45 um (<= 300 cycles) | startup | 149 cycles | 178 cycles (ss_hot) | yes |
-| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 60.3 ns | 51.8 ns (ss_hot) to 64.2 ns (ff_hot) | **no** (signoff/pending) |
-| TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08), extracted core | testgain | | 0.991 (ff_hot) to 1.001 (ff_cold) | yes |
-| power at 1.8 V, 27 C (<= 60 uW) | power | 50.5 uW | (tt only) | yes |
+| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 64.0 ns | 45.0 ns (ss_cold) to 64.0 ns (tt); missed at tt, ff_cold, ff_hot | **no** (signoff/pending) |
+| TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08), extracted core | testgain | | 0.991 to 1.001 over 150 samples | yes |
+| power at 1.8 V, 27 C (<= 60 uW) | power | 50.6 uW | (tt only) | yes |
 | steady swing x_ss, typical (1.0 to 2.0 um) | envelope | 1.40 um | (tt only) | yes |
-| steady swing x_ss (1.0 to 2.0 um) | envelope | 1.40 um | 1.15 um (ss_hot), 1.75 um (ff_cold) | yes |
+| steady swing x_ss (1.0 to 2.0 um) | envelope | 1.40 um | 1.15 um (ss_hot), 1.74 um (ff_cold) | yes |
 | CA phase margin (>= 45 deg) | stab_ca | 77.4 deg | 77.4 deg (tt) | yes |
 | differentiator phase margin (>= 45 deg) | stab_diff | 55.7 deg | 55.4 deg (ff_hot) | yes |
 | bias start-up after the ramp, 10 us and 1 ms ramps (<= 100 us) | biasup | 0 us | 0 us | yes (90 % is reached before each ramp ends) |
-| model agreement, logic bench, reset, routed counter | (not built) | | | open (signoff/pending) |
+| model's x_ss against the transistors' (within +-10 %), model | model | +0.27 % | +1.05 % (ss_cold), -1.16 % (ff_hot) | yes |
+| self-test counter's bench on the model's CLK (0 failed checks) | logic | 0 | (tt only) | yes |
+| counter's outputs after reset (0 unknown bits) | logic_reset | 0 | | yes |
+| routed counter: DRC and antenna violations (0) | flow | 0 | | yes |
+| routed counter: worst setup slack, slow and fast, 5 % derate (>= 0) | flow | 304.7 ns | | yes |
+| routed counter: worst hold slack (>= 0) | flow | 0.115 ns | | yes |
+| stretch: period deviation under the ripple (<= 20 ns) | ripple | 64.0 ns | 45.0 ns (ss_cold) | no (stretch) |
+| stretch: model's start from 1 pm to 90 % (<= 100 ms), model | model | 46.0 ms | 52.0 ms (ss_cold) | yes (stretch) |
+| stretch: period jitter at 1.0 um, estimate from .noise (<= 50 ns) | noise | 323 ns | 428 ns (ff_hot) | no (stretch) |
 | loop gain, 30 mismatch samples at every corner (>= 20 dB) | loopgain | | 36.2 dB (ss_cold) | yes |
 | loop phase, 30 mismatch samples at every corner (within +-3 deg) | loopgain | | -2.68 deg (ss_cold), +2.63 deg (ff_hot) | yes |
 | start from a 10 us supply ramp, 1 nm to 10 nm (<= 5 ms) | poweron | 2.79 ms | (tt only; every corner in the review run) | yes |
+| one CLK edge a cycle under DO's noise (0 extra edges in 17 cycles) | chatter | 0 | 0 at every corner | yes |
+| model's own x_ss, typical (1.0 to 2.0 um), model | model | 1.40 um | (tt only) | yes |
 
-Beside the rows (same runs): the twin resonator reads -1.42 to -1.44 ppm against the analytic f0.
-The limiter's delay from DO's mean crossing to LO is -50 to +149 ns, and ACT's centre skew -188 to
+Beside the rows (same runs): the twin resonator reads -32.7 to -33.1 ppm against the analytic
+f0 at the 100 ns step, the trapezoidal rule's warp, which cancels in the frequency error. The
+limiter's delay from DO's mean crossing to LO is -51 to +149 ns, and ACT's centre skew -189 to
 -34 ns, against the plan's 50 ns and 30 ns; the frequency row holds with 20 ppm to spare. ACT's
-10-90 % edges are 89 to 127 ns. During the 2.0 um release CAO - VCM stays within -0.52 to +0.64 V.
-Under the ripple VA carries 9.5 to 12.2 mV p-p and DO 1.3 to 2.1 mV p-p (ripple bench).
+10-90 % edges are 89 to 127 ns. During the 2.0 um release CAO - VCM stays within -0.52 to
++0.64 V. Under the ripple VA carries 9.6 to 13.7 mV p-p and DO 1.3 to 2.1 mV p-p (ripple
+bench), and CLK's period holds to 2.9 to 4.3 ns p-p before the square comes. The model's CLK runs
+at 32766.99 Hz in the logic bench, whose windows hold 64 periods.
+
+Noise, from .noise only (noise bench): DO carries 6.8 to 10.7 mV (8.7 mV at tt) rms from f0/10 to the limiter's bandwidth,
+against a slope of 33.5 to 42.0 mV/us at 1.0 um. That noise changes faster than the signal's own slope, so
+the limiter toggles more than once at a crossing. With that noise injected (chatter bench, 1.03
+to 1.16 times DO's rms), LO rises 10 to 66 times more than the 17 or 18 cycles at the five
+corners, while CLK, behind its glitch filter, rises once a cycle. LO's and ACT's bursts are
+listed in signoff/pending. The implied period jitter, sqrt(2) times the noise over the slope, is
+242 to 428 ns rms (323 ns at tt): an estimate, and a large one. Over a window of 1 s it moves the counter's result by
+under 1 ppm.
 
 The review runs (`make review`, recorded in runs/review-STEP.md) add the power-on start at every
 corner and in 30 mismatch samples at tt and ss_cold, the supply transfer (psrr), the block
-benches and the headroom. From a 10 us ramp the oscillation reaches 10 nm 0.74 to 4.07 ms after
-the ramp at the five corners. With mismatch, 4 of 30 samples at tt and 5 of 30 at ss_cold take
-longer than 5 ms, and five of them do not reach 10 nm within 6 ms; they are listed in
-signoff/pending (runs/review-poweron_logs.md, the circuit of commit 072eb1e). At 1 MHz VA takes
-0.049 to 0.071 V/V of VDD's ripple, and DO 7.5 to 10.9 mV/V against the budget's 7
-(runs/review-blocks.md). The crossings of the specification's ranges (`make crossings`,
-runs/crossings-results.md) meet every block's row at slow-cold-high-supply, fast-hot-low-supply
-and with the passives against the transistors, except the 1 MHz supply transfer, which is listed
-in signoff/pending.
+benches and the headroom, on the circuit of commit 072eb1e (before CLK's glitch filter). From a
+10 us ramp the oscillation reaches 10 nm 0.74 to 4.07 ms after the ramp at the five corners.
+With mismatch, 4 of 30 samples at tt and 5 of 30 at ss_cold take longer than 5 ms, and five of
+them do not reach 10 nm within 6 ms; they are listed in signoff/pending
+(runs/review-poweron_logs.md). At 1 MHz VA takes 0.049 to 0.071 V/V of VDD's ripple, and DO 7.5
+to 10.9 mV/V against the budget's 7 (runs/review-blocks.md). The crossings of the
+specification's ranges (`make crossings`, runs/crossings-results.md) meet every block's row at
+slow-cold-high-supply, fast-hot-low-supply and with the passives against the transistors, except
+the 1 MHz supply transfer, which is listed in signoff/pending.
 
-Verdict SIGNOFF OPEN: the ripple row and the unbuilt parts stand in signoff/pending, and the
-four planted faults are caught.
+Verdict SIGNOFF OPEN: the ripple row stands in signoff/pending, and the five planted faults are
+caught.
 
 ![Start-up at tt](doc/img/startup_tt.png)
 
 ![Envelopes at tt](doc/img/envelope_tt.png)
 
-The two plots are drawn by `make plots` (meas/plots.py) from the same sign-off run's startup and
-envelope benches at tt: transistors, vt_ca extracted. The start-up bench stops when the
-displacement first reaches 0.45 um.
+`make plots` (meas/plots.py) draws these and the datasheet's other curves from the same sign-off
+run: the benches at tt and the corners' values, transistors with vt_ca extracted. The start-up
+bench stops when the displacement first reaches 0.45 um.
 
 ### The drawn charge amplifier
 
@@ -257,26 +282,16 @@ signoff/vt_ca.toml signs off the drawn charge amplifier alone (kind analog): DRC
 kit's decks, LVS, the extracted netlist, one row from benches/ca_block.spice, and the planted
 layout fault, one CF unit's via left out.
 
-Time (design review DR9): CI's run on a clean clone of commit 072eb1e took 4313 s (72 min) for
-`make check` on this machine's 8 cores: 3439 s for the chip's benches, 823 s for its three planted
-faults, and under a minute for vt_ca's configuration. The review runs shared the cores for the
-whole of that run, about twice the load that CI meets alone, so the times are upper bounds. They
-miss the plan's aim of 25 minutes: the extracted charge amplifier brings 119 PMOS fingers, 80
-resistor segments and 660 wiring capacitors into every chip bench. Each bench's runs, as the
-longest single run (and the sum over its corners and samples):
+Time (design review DR9, N2): CI's run on a clean clone of commit @COMMIT@ took @CI_S@ s
+(@CI_MIN@ min) for `.ci/run` on this machine's 8 cores: @SPEC_S@ s for the chip's benches, @FAULT_S@ s
+for its five planted faults, and under a minute for the tests, vt_ca's GDS and its
+configuration. The first stage's run took 72 minutes at a 20 ns step; the long transients now
+run at 100 ns (50 ns in the ripple bench's rippled run) with KLU, and read the same figures
+(doc/design-notes.md). The faults run after the benches, and the divider fault's envelope run at
+tt alone takes about five of their minutes. Each bench's runs, as the longest single run (and
+the sum over its corners and samples):
 
-| bench | runs | longest run | sum |
-|---|---|---|---|
-| freq | 5 | 1744 s | 8274 s |
-| envelope | 5 | 1431 s | 6321 s |
-| startup | 5 | 1135 s | 4375 s |
-| ripple | 5 | 942 s | 4196 s |
-| poweron | 1 | 431 s | 431 s |
-| power | 1 | 250 s | 250 s |
-| biasup | 5 | 77 s | 305 s |
-| loopgain | 155 (5 corners, 30 samples at each) | 7 s | 693 s |
-| testgain | 150 (30 samples x 5) | 5 s | 390 s |
-| stab_ca, stab_diff | 5 each | 3 to 7 s | 15 to 23 s |
+@TIME_TABLE@
 
 The clean-clone CI run's own times are in its log (`== CI time`).
 

@@ -66,7 +66,50 @@ The self-test counter, rtl/vt_selftest.sv, is clocked by CLK:
 
 ## Electrical characteristics
 
-@TABLE@
+All figures come from the sign-off run `signoff run signoff/viotick.toml` in CI's run on a
+clean clone of commit @COMMIT@: min and max over the five corners (ss_cold, ss_hot at 1.62 V and
+the high R and C corners; ff_cold, ff_hot at 1.98 V and the low ones; -40 and 85 C), typical at
+tt, 1.8 V, 27 C. "Extracted" is the transistor netlists with vt_ca extracted from its layout.
+
+| quantity | min | typical | max | limit | bench, netlist |
+|---|---|---|---|---|---|
+| frequency error against f0, 200 cycles | -4.6 ppm | +1.8 ppm | +9.6 ppm | within +-30 ppm | freq, extracted |
+| proof-mass swing x_ss | 1.15 um | 1.40 um | 1.74 um | 1.0 to 2.0 um | envelope, extracted |
+| start-up from 0.2 to 0.45 um | 127 cycles | 149 cycles | 178 cycles | <= 300 cycles | startup, extracted |
+| start from a 10 us supply ramp, 1 nm to 10 nm | | 2.79 ms | | <= 5 ms (project) | poweron, extracted |
+| supply power, oscillating | | 50.6 uW | | <= 60 uW | power, extracted |
+| loop gain at f0, Rm 34.6 MOhm | 40.4 dB | 44.5 dB | 48.1 dB | >= 20 dB | loopgain, extracted |
+| loop phase at f0, from 360 deg | -1.46 deg | +0.31 deg | +2.23 deg | within +-3 deg | loopgain, extracted |
+| loop phase, 30 mismatch samples a corner | -2.68 deg | | +2.63 deg | within +-3 deg (project) | loopgain, extracted |
+| TEST-mode gain, 30 mismatch samples a corner | 0.991 | | 1.001 | 0.92 to 1.08 | testgain, extracted |
+| period deviation under 100 mV p-p, 1 MHz on VDD | 45.0 ns | 64.0 ns | 64.0 ns | <= 50 ns (not met) | ripple, extracted |
+| charge amplifier's phase margin | 77.4 deg | 77.4 deg | 79.7 deg | >= 45 deg | stab_ca, schematic |
+| differentiator's phase margin | 55.4 deg | 55.7 deg | 55.9 deg | >= 45 deg | stab_diff, extracted |
+| bias on after the supply ramp | 0 us | 0 us | 0 us | <= 100 us | biasup, schematic |
+| noise at DO, f0/10 to the limiter's bandwidth | 6.8 mV rms | 8.7 mV rms | 10.7 mV rms | | noise, extracted (.noise) |
+| period jitter at 1.0 um, estimate | 242 ns | 323 ns | 428 ns | stretch <= 50 ns | noise, extracted (.noise) |
+| extra CLK edges under DO's noise, 17 cycles | 0 | 0 | 0 | 0 (project) | chatter, extracted |
+| model's x_ss against the transistors' | -1.16 % | +0.27 % | +1.05 % | within +-10 % | model, model |
+| model's start from 1 pm to 90 % of its swing | 41.9 ms | 46.0 ms | 52.0 ms | stretch <= 100 ms | model, model |
+
+The frequency error is taken against a twin of the bench resonator in the same run, so the
+simulator's warp cancels. Power is at tt only, as the specification sets it. The mismatch rows
+use fixed seeds. The ripple row is missed at tt, ff_cold and ff_hot. Noise and jitter are
+estimates from .noise at the opened loop's operating point.
+
+The self-test counter, from the same run:
+
+| quantity | figure | limit | bench |
+|---|---|---|---|
+| failed checks on the model's CLK and in the protocol cases | 0 | 0 | logic |
+| unknown output bits after reset | 0 | 0 | logic_reset |
+| routing DRC and antenna violations | 0 | 0 | flow |
+| worst setup slack, slow and fast corners, 5 % derate | 304.7 ns | >= 0 | flow |
+| worst hold slack | 0.115 ns | >= 0 | flow |
+
+The flow uses the kit's sky130_fd_sc_hd libraries at ss, 100 C, 1.60 V and ff, -40 C, 1.95 V:
+the kit has no fast library at 1.98 V. The worst setup path is the 1 % bound on the
+asynchronous window and reset inputs; register to register the slack is about 30 us.
 
 ## Using TEST mode
 
@@ -101,8 +144,43 @@ The analog rail's decoupling, about 820 pF of stacked MOS and MIM, is the larges
 
 ## Curves
 
-@PLOTS@
+`make plots` draws these from the sign-off run's benches at tt and its values for the corners.
+
+![Start-up at tt](img/startup_tt.png)
+
+Start-up: the displacement after release at 0.2 um, with its cycle peaks (startup bench).
+
+![Envelopes at tt](img/envelope_tt.png)
+
+The two envelopes: after release at 1.0 um the swing grows, after release at 2.0 um it shrinks,
+toward x_ss between them (envelope bench).
+
+![Period deviation under the ripple](img/ripple_tt.png)
+
+Each period of CLK, 10 cycles clean and then 50 under the 100 mV, 1 MHz square (ripple bench).
+
+![Swing and frequency error at the corners](img/corners.png)
+
+x_ss and the frequency error at the five corners, with their limits (envelope and freq benches).
+
+![Loop gain and phase](img/loopgain_tt.png)
+
+The opened loop's gain and phase error around f0 with Rm at 34.6 MOhm (loopgain bench).
+
+![Noise at the limiter's input](img/noise_tt.png)
+
+The noise density at DO, an estimate from .noise (noise bench).
 
 ## Limits not yet met
 
-@PENDING@
+These rows are open. Each stays in signoff/pending with its best figure until it is met.
+
+| item | best figure | what is being done |
+|---|---|---|
+| period deviation under the supply ripple (<= 50 ns), and its stretch (<= 20 ns) | 45.0 to 64.0 ns over the corners; met at ss_cold and ss_hot | three recorded attempts; the drawn charge amplifier couples the rail into its input stage, and its layout and a cascoded tail are next |
+| LO and ACT toggle more than once at a crossing under noise | CLK is clean; LO rises 10 to 66 extra times in 17 or 18 cycles | a quieter first-stage mirror in vt_ca |
+| start from a supply ramp with mismatch | 9 of 60 samples at tt and ss_cold over 5 ms (review run, before CLK's filter) | the output inverter's reset level |
+| 1 MHz supply transfer at the crossings of the ranges | DO 7.5 to 10.9 mV/V against 7 | with the ripple row |
+
+The specification's period jitter has no limit; the estimate above is large, and it comes from
+the same noise as LO's bursts.

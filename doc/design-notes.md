@@ -38,7 +38,10 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
   warp, (w0 h)^2 / 12, to -33.8 ppm at 100 ns inside the chip bench, over the 2 ppm that the plan
   asks of it. Both resonators see the same steps, so the warp cancels in err_ppm, and
   tests/test_resonator.py holds the twin to the warp's closed form within 2 ppm instead. The
-  ripple bench keeps 50 ns, since its 1 MHz square sets the steps there anyway.
+  ripple bench keeps 50 ns in its rippled run, since its 1 MHz square sets the steps there
+  anyway; its two fitting releases run at 100 ns. The transient decks that run no .noise also
+  select KLU, about a fifth faster on the extracted chip (a 20-cycle scratch run at tt: 28.8
+  against 36.5 s, the same iteration count within 1 %).
 
 - **Input pairs' wells on their common source** (vt_diff, vt_lim's first stage; vt_ca had it from
   its first cut). The plan has "PMOS input pairs in their own wells" without saying where the well
