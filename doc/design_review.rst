@@ -254,12 +254,13 @@ unless the row says schematic.
        made quieter
      - chatter bench (DO's .noise rms injected as a seeded random current), row
        clk_single_edges at every corner in CI: no extra CLK edge; LO 10 to 66 extra edges in
-       17 or 18 cycles (scratch runs)
+       17 or 18 cycles (scratch runs, and the sign-off run of commit 1f4ad03)
      - closed for CLK; LO and ACT listed (signoff/pending, lo-act-chatter)
    * - N2
      - CI took 72 minutes with the extracted core, against 25
      - medium
      - a 100 ns maximum step in the long transients (50 ns in ripple), checked against 20 ns
        at tt: every figure within 0.05 ppm, 0.02 nm and 0.01 cycles
-     - CI's clean-clone run (README, Sign-off)
-     - closed when CI's time is within its aim
+     - CI's clean-clone run of commit 1f4ad03 (README, Sign-off): 1175 s, 882 s of it the
+       benches, against 25 minutes
+     - closed

@@ -73,7 +73,7 @@ the oscillation grows within a few milliseconds (Results).
 ## Results
 
 Every figure below comes from the sign-off run `signoff run signoff/viotick.toml` in CI's run on a
-clean clone of commit @COMMIT@ (2026-12-23): transistor netlists with estimated wire loads
+clean clone of commit 1f4ad03 (2026-12-23): transistor netlists with estimated wire loads
 between the blocks, and vt_ca extracted from its layout. stab_ca simulates vt_ca's schematic
 halves, because it breaks the loop inside the block. The model's rows come from the Verilog-A
 model, whose parameters the same run took from the block benches. signoff's table labels every
@@ -87,9 +87,9 @@ project's own. doc/datasheet.md gives each figure's minimum, typical and maximum
 | loop phase at f0 (within +-3 deg of 360), extracted core | loopgain | +0.31 deg | -1.46 deg (ss_cold), +2.23 deg (ff_hot) | yes |
 | frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | +1.8 ppm | -4.6 ppm (ss_cold), +9.6 ppm (ff_cold) | yes |
 | envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +57.7 nm | +23.7 nm (ss_hot) | yes |
-| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -88.3 nm | -33.4 nm (ff_cold) | yes |
+| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -88.2 nm | -33.4 nm (ff_cold) | yes |
 | start-up 0.2 -> 0.45 um (<= 300 cycles) | startup | 149 cycles | 178 cycles (ss_hot) | yes |
-| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 64.0 ns | 45.0 ns (ss_cold) to 64.0 ns (tt); missed at tt, ff_cold, ff_hot | **no** (signoff/pending) |
+| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 61.2 ns | 61.2 ns (tt); 42.3 ns (ss_cold) and 46.5 ns (ss_hot) meet it, ff_cold 60.8 ns and ff_hot 60.0 ns miss | **no** (signoff/pending) |
 | TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08), extracted core | testgain | | 0.991 to 1.001 over 150 samples | yes |
 | power at 1.8 V, 27 C (<= 60 uW) | power | 50.6 uW | (tt only) | yes |
 | steady swing x_ss, typical (1.0 to 2.0 um) | envelope | 1.40 um | (tt only) | yes |
@@ -97,13 +97,13 @@ project's own. doc/datasheet.md gives each figure's minimum, typical and maximum
 | CA phase margin (>= 45 deg) | stab_ca | 77.4 deg | 77.4 deg (tt) | yes |
 | differentiator phase margin (>= 45 deg) | stab_diff | 55.7 deg | 55.4 deg (ff_hot) | yes |
 | bias start-up after the ramp, 10 us and 1 ms ramps (<= 100 us) | biasup | 0 us | 0 us | yes (90 % is reached before each ramp ends) |
-| model's x_ss against the transistors' (within +-10 %), model | model | +0.27 % | +1.05 % (ss_cold), -1.16 % (ff_hot) | yes |
+| model's x_ss against the transistors' (within +-10 %), model | model | +0.23 % | +1.03 % (ss_cold), -1.15 % (ff_hot) | yes |
 | self-test counter's bench on the model's CLK (0 failed checks) | logic | 0 | (tt only) | yes |
 | counter's outputs after reset (0 unknown bits) | logic_reset | 0 | | yes |
 | routed counter: DRC and antenna violations (0) | flow | 0 | | yes |
 | routed counter: worst setup slack, slow and fast, 5 % derate (>= 0) | flow | 304.7 ns | | yes |
 | routed counter: worst hold slack (>= 0) | flow | 0.115 ns | | yes |
-| stretch: period deviation under the ripple (<= 20 ns) | ripple | 64.0 ns | 45.0 ns (ss_cold) | no (stretch) |
+| stretch: period deviation under the ripple (<= 20 ns) | ripple | 61.2 ns | 61.2 ns (tt); 42.3 ns at best (ss_cold) | no (stretch) |
 | stretch: model's start from 1 pm to 90 % (<= 100 ms), model | model | 46.0 ms | 52.0 ms (ss_cold) | yes (stretch) |
 | stretch: period jitter at 1.0 um, estimate from .noise (<= 50 ns) | noise | 323 ns | 428 ns (ff_hot) | no (stretch) |
 | loop gain, 30 mismatch samples at every corner (>= 20 dB) | loopgain | | 36.2 dB (ss_cold) | yes |
@@ -116,9 +116,9 @@ Beside the rows (same runs): the twin resonator reads -32.7 to -33.1 ppm against
 f0 at the 100 ns step, the trapezoidal rule's warp, which cancels in the frequency error. The
 limiter's delay from DO's mean crossing to LO is -51 to +149 ns, and ACT's centre skew -189 to
 -34 ns, against the plan's 50 ns and 30 ns; the frequency row holds with 20 ppm to spare. ACT's
-10-90 % edges are 89 to 127 ns. During the 2.0 um release CAO - VCM stays within -0.52 to
+10-90 % edges are 94 to 127 ns. During the 2.0 um release CAO - VCM stays within -0.52 to
 +0.64 V. Under the ripple VA carries 9.6 to 13.7 mV p-p and DO 1.3 to 2.1 mV p-p (ripple
-bench), and CLK's period holds to 2.9 to 4.3 ns p-p before the square comes. The model's CLK runs
+bench), and CLK's period holds to 3.0 to 6.1 ns p-p before the square comes. The model's CLK runs
 at 32766.99 Hz in the logic bench, whose windows hold 64 periods.
 
 Noise, from .noise only (noise bench): DO carries 6.8 to 10.7 mV (8.7 mV at tt) rms from f0/10 to the limiter's bandwidth,
@@ -282,16 +282,37 @@ signoff/vt_ca.toml signs off the drawn charge amplifier alone (kind analog): DRC
 kit's decks, LVS, the extracted netlist, one row from benches/ca_block.spice, and the planted
 layout fault, one CF unit's via left out.
 
-Time (design review DR9, N2): CI's run on a clean clone of commit @COMMIT@ took @CI_S@ s
-(@CI_MIN@ min) for `.ci/run` on this machine's 8 cores: @SPEC_S@ s for the chip's benches, @FAULT_S@ s
+Time (design review DR9, N2): CI's run on a clean clone of commit 1f4ad03 took 1175 s
+(19.6 min) for `.ci/run` on this machine's 8 cores: 882 s for the chip's benches, 251 s
 for its five planted faults, and under a minute for the tests, vt_ca's GDS and its
 configuration. The first stage's run took 72 minutes at a 20 ns step; the long transients now
 run at 100 ns (50 ns in the ripple bench's rippled run) with KLU, and read the same figures
 (doc/design-notes.md). The faults run after the benches, and the divider fault's envelope run at
-tt alone takes about five of their minutes. Each bench's runs, as the longest single run (and
+tt alone takes about four of their minutes (249 s). Each bench's runs, as the longest single run (and
 the sum over its corners and samples):
 
-@TIME_TABLE@
+| bench | runs | longest run | sum of runs |
+|---|---|---|---|
+| freq | 5 corners | 269 s (ff_cold) | 1297 s |
+| envelope | 5 corners | 259 s (tt) | 1251 s |
+| ripple | 5 corners | 242 s (ff_cold) | 1149 s |
+| startup | 5 corners | 207 s (ss_hot) | 916 s |
+| chatter | 5 corners | 149 s (ff_hot) | 676 s |
+| loopgain | 5 corners and 150 mismatch samples | 5.3 s | 461 s |
+| model | 5 corners | 75 s (ff_hot) | 344 s |
+| testgain | 150 mismatch samples | 1.3 s | 138 s |
+| biasup | 5 corners | 24 s (tt) | 117 s |
+| flow | 1 | 116 s | 116 s |
+| poweron | tt | 45 s | 45 s |
+| power | tt | 36 s | 36 s |
+| noise | 5 corners | 8.2 s (ff_cold) | 34 s |
+| logic | 1 | 22 s | 22 s |
+| stab_diff | 5 corners | 2.0 s | 7.5 s |
+| stab_ca | 5 corners | 1.2 s | 5.5 s |
+| logic_reset | 1 | under 1 s | under 1 s |
+
+The times are the spans of each run folder's files (build/signoff/viotick/spec/BENCH/CORNER),
+from the command's first file to its last; signoff runs them side by side on the 8 cores.
 
 The clean-clone CI run's own times are in its log (`== CI time`).
 

@@ -67,7 +67,7 @@ The self-test counter, rtl/vt_selftest.sv, is clocked by CLK:
 ## Electrical characteristics
 
 All figures come from the sign-off run `signoff run signoff/viotick.toml` in CI's run on a
-clean clone of commit @COMMIT@: min and max over the five corners (ss_cold, ss_hot at 1.62 V and
+clean clone of commit 1f4ad03: min and max over the five corners (ss_cold, ss_hot at 1.62 V and
 the high R and C corners; ff_cold, ff_hot at 1.98 V and the low ones; -40 and 85 C), typical at
 tt, 1.8 V, 27 C. "Extracted" is the transistor netlists with vt_ca extracted from its layout.
 
@@ -82,14 +82,14 @@ tt, 1.8 V, 27 C. "Extracted" is the transistor netlists with vt_ca extracted fro
 | loop phase at f0, from 360 deg | -1.46 deg | +0.31 deg | +2.23 deg | within +-3 deg | loopgain, extracted |
 | loop phase, 30 mismatch samples a corner | -2.68 deg | | +2.63 deg | within +-3 deg (project) | loopgain, extracted |
 | TEST-mode gain, 30 mismatch samples a corner | 0.991 | | 1.001 | 0.92 to 1.08 | testgain, extracted |
-| period deviation under 100 mV p-p, 1 MHz on VDD | 45.0 ns | 64.0 ns | 64.0 ns | <= 50 ns (not met) | ripple, extracted |
+| period deviation under 100 mV p-p, 1 MHz on VDD | 42.3 ns | 61.2 ns | 61.2 ns | <= 50 ns (not met) | ripple, extracted |
 | charge amplifier's phase margin | 77.4 deg | 77.4 deg | 79.7 deg | >= 45 deg | stab_ca, schematic |
 | differentiator's phase margin | 55.4 deg | 55.7 deg | 55.9 deg | >= 45 deg | stab_diff, extracted |
 | bias on after the supply ramp | 0 us | 0 us | 0 us | <= 100 us | biasup, schematic |
 | noise at DO, f0/10 to the limiter's bandwidth | 6.8 mV rms | 8.7 mV rms | 10.7 mV rms | | noise, extracted (.noise) |
 | period jitter at 1.0 um, estimate | 242 ns | 323 ns | 428 ns | stretch <= 50 ns | noise, extracted (.noise) |
 | extra CLK edges under DO's noise, 17 cycles | 0 | 0 | 0 | 0 (project) | chatter, extracted |
-| model's x_ss against the transistors' | -1.16 % | +0.27 % | +1.05 % | within +-10 % | model, model |
+| model's x_ss against the transistors' | -1.15 % | +0.23 % | +1.03 % | within +-10 % | model, model |
 | model's start from 1 pm to 90 % of its swing | 41.9 ms | 46.0 ms | 52.0 ms | stretch <= 100 ms | model, model |
 
 The frequency error is taken against a twin of the bench resonator in the same run, so the
@@ -177,7 +177,7 @@ These rows are open. Each stays in signoff/pending with its best figure until it
 
 | item | best figure | what is being done |
 |---|---|---|
-| period deviation under the supply ripple (<= 50 ns), and its stretch (<= 20 ns) | 45.0 to 64.0 ns over the corners; met at ss_cold and ss_hot | three recorded attempts; the drawn charge amplifier couples the rail into its input stage, and its layout and a cascoded tail are next |
+| period deviation under the supply ripple (<= 50 ns), and its stretch (<= 20 ns) | 42.3 to 61.2 ns over the corners; met at ss_cold and ss_hot | three recorded attempts; the drawn charge amplifier couples the rail into its input stage, and its layout and a cascoded tail are next |
 | LO and ACT toggle more than once at a crossing under noise | CLK is clean; LO rises 10 to 66 extra times in 17 or 18 cycles | a quieter first-stage mirror in vt_ca |
 | start from a supply ramp with mismatch | 9 of 60 samples at tt and ss_cold over 5 ms (review run, before CLK's filter) | the output inverter's reset level |
 | 1 MHz supply transfer at the crossings of the ranges | DO 7.5 to 10.9 mV/V against 7 | with the ripple row |

@@ -277,7 +277,9 @@ project's benches, before the sign-off run that the README names).
   stage, and the pair's gate capacitance on INN carries TAIL's ripple onto the virtual ground.
   What remains to try is the layout's coupling into TAIL and the first stage, and a cascoded
   tail, which the headroom at VCM = VA/2 allows only with a smaller tail vds_sat. The row stays
-  in signoff/pending with these figures; the sign-off run gives every corner (README, Results).
+  in signoff/pending with these figures. The sign-off run of commit 1f4ad03 reads 42.3 ns
+  (ss_cold), 46.5 ns (ss_hot), 60.0 ns (ff_hot), 60.8 ns (ff_cold) and 61.2 ns (tt): met at the two
+  slow corners only (README, Results).
 
 
 ### Third stage: the model, the counter, noise
