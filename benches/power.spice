@@ -22,7 +22,6 @@ RTON ton tone 1k
 * counter's clock load
 CCLK clk 0 20f
 
-
 * KLU: about a fifth faster than the default solver on the extracted chip; this deck runs no .noise
 .option klu
 .control

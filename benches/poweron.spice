@@ -15,7 +15,6 @@ BTON ton 0 V = 0.47*v(vsup)
 RTON ton tone 1k
 CCLK clk 0 20f
 
-
 * KLU: about a fifth faster than the default solver on the extracted chip; this deck runs no .noise
 .option klu
 .control

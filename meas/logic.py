@@ -194,11 +194,10 @@ def protocol(workdir):
 
 
 def main():
-    workdir = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not workdir or not header or not Path(header).is_file():
-        print("logic: SIGNOFF_DIR and SIGNOFF_HEADER must be set", file=sys.stderr)
+    env = model.signoff_env("logic")
+    if env is None:
         return 2
+    workdir, header = env
     try:
         model.prepare(workdir, header)
         vvp = compile_counter(workdir)

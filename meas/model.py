@@ -174,12 +174,21 @@ def prepare(workdir, header):
     return p
 
 
-def main():
+def signoff_env(name):
+    """signoff's run folder and header, or None after saying which is missing."""
     workdir = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     if not workdir or not header or not Path(header).is_file():
-        print("model: SIGNOFF_DIR and SIGNOFF_HEADER must be set", file=sys.stderr)
+        print(f"{name}: SIGNOFF_DIR and SIGNOFF_HEADER must be set", file=sys.stderr)
+        return None
+    return workdir, header
+
+
+def main():
+    env = signoff_env("model")
+    if env is None:
         return 2
+    workdir, header = env
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
         p = prepare(workdir, header)

@@ -20,7 +20,6 @@ VTON ton 0 {0.47*vdd}
 RTON ton tone 1k
 CCLK clk 0 20f
 
-
 * KLU: about a fifth faster than the default solver on the extracted chip
 .option klu
 .control

@@ -50,6 +50,20 @@ module vt_selftest_reset_tb;
     end
   endtask
 
+  // Release reset and open a window after the tester's settling
+  task automatic release_and_open();
+    #(HALF_PERIOD_NS) rst_n = 1'b1;
+    clock_cycles(4);
+    window = 1'b1;
+  endtask
+
+  // Assert reset and check the outputs at once
+  task automatic assert_reset(string name);
+    #1 rst_n = 1'b0;
+    #1 check_outputs();
+    end_group(name);
+  endtask
+
   initial begin
     logic [3:0]  levels;
     logic [15:0] words [4];
@@ -94,9 +108,7 @@ module vt_selftest_reset_tb;
     // Release reset and count a window
     expected = 16'd20;
     window = 1'b0;
-    #(HALF_PERIOD_NS) rst_n = 1'b1;
-    clock_cycles(4);
-    window = 1'b1;
+    release_and_open();
     clock_cycles(20);
     window = 1'b0;
     clock_cycles(4);
@@ -107,23 +119,17 @@ module vt_selftest_reset_tb;
     clk = 1'bx;
     window = 1'bx;
     expected = 16'hxxxx;
-    #1 rst_n = 1'b0;
-    #1 check_outputs();
-    end_group("reset after a result");
+    assert_reset("reset after a result");
 
     // Assert reset in the middle of a count
     clk = 1'b0;
     window = 1'b0;
     expected = 16'd0;
-    #(HALF_PERIOD_NS) rst_n = 1'b1;
-    clock_cycles(4);
-    window = 1'b1;
+    release_and_open();
     clock_cycles(10);
     window = 1'bx;
     clk = 1'bz;
-    #1 rst_n = 1'b0;
-    #1 check_outputs();
-    end_group("reset mid-count");
+    assert_reset("reset mid-count");
 
     // Release reset with the clock stopped
     clk = 1'b0;

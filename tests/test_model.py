@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from meas import model
+from meas import logic, model
 from meas.osc import MeasureError
 
 W0 = 2 * math.pi * 32768.0
@@ -128,3 +128,21 @@ def test_build_fails_on_a_missing_tool_or_output(tmp_path):
         model.build(["true"], tmp_path / "never.osdi")
     out = tmp_path / "made"
     assert model.build(["touch", str(out)], out) == out
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_DIR", "SIGNOFF_HEADER"])
+def test_main_fails_without_signoff_env(monkeypatch, tmp_path, unset):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.delenv(unset)
+    assert model.main() == 2
+    assert logic.main() == 2
+
+
+def test_main_fails_on_a_missing_header(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    assert model.main() == 2
+    assert logic.main() == 2
