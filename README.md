@@ -63,7 +63,8 @@ source, NMOS second stages, bias lines decoupled to their own rail, and VCM filt
 architecture's section 5 explains the technique. doc/design-notes.md records where the design
 departs from the plan.
 
-**Power-on.** vt_bias holds RST high for about 145 us after the supply comes up, while the bias
+**Power-on.** vt_bias holds RST high for about 145 us after the supply comes up (134 to 150 us at the
+five corners in the review run power_on, runs/review-poweron_logs.md, vt_ca extracted), while the bias
 and VCM settle. During that time the charge amplifier's INN is tied to CAO, every AC-coupled node
 of the differentiator and of the limiter's gain stages is tied to its pseudo-resistor's far end,
 and the limiter's output inverter is tied to VCM, near its trip point. Each tie is a small lvt

@@ -21,12 +21,12 @@ of CAO on its + input, so the chain holds its 360 degrees without trim. The limi
 the signal, the divider vt_degain scales it to 0.41 of VDD, and the follower vt_buf drives ACT.
 The swing follows from ACT's square and the resonator's Q, not from the chain's gain. The
 charge amplifier, the differentiator, the bias and the limiter's gain stages run from VA, an RC
-filtered copy of VDD (vt_rail). vt_bias holds a power-on reset for about 145 us after the supply
-comes up, so the part starts from a supply ramp.
+filtered copy of VDD (vt_rail). vt_bias holds a power-on reset for 134 to 150 us after the supply
+comes up (review run power_on at the five corners, extracted), so the part starts from a supply ramp.
 
 CLK leaves the loop through a glitch filter: an RC of about 1 us into a Schmitt trigger. The
 limiter can toggle more than once at a crossing under its own input noise, and the filter passes
-each edge once, about 1.4 us after the limiter's.
+each edge once, about 1.4 us after the limiter's (chatter bench, scratch run at tt, extracted).
 
 ## Pins
 
