@@ -42,10 +42,12 @@ demo: setup gds
 	$(WITH_VENV) python3 -m meas.plots startup build/demo/spec/startup/tt build/demo/startup.png
 	@echo "start-up plot: build/demo/startup.png"
 
-# draw the datasheet's plots from a sign-off run's tt benches and values.csv
+# draw the datasheet's plots from a sign-off run's tt benches and values.csv; COMMIT names the
+# run's commit in the titles (default: the work tree's HEAD)
 RUN ?= build/signoff/viotick
+COMMIT ?=
 plots: setup
-	$(WITH_VENV) python3 -m meas.plots all $(RUN) doc/img
+	$(WITH_VENV) COMMIT="$(COMMIT)" python3 -m meas.plots all $(RUN) doc/img
 
 # the review runs, each step into runs/review-STEP.md; STEPS= picks some
 review: setup gds

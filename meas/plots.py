@@ -1,6 +1,7 @@
 """Datasheet plots"""
 import csv
 import os
+import subprocess
 import sys
 import tomllib
 
@@ -32,7 +33,9 @@ USAGE = """
     python3 -m meas.plots all SIGNOFF OUTDIR         every plot, from SIGNOFF's tt runs
 
 RUN_DIR is a bench's run folder, SIGNOFF/spec/BENCH/CORNER, and SIGNOFF is the folder that
-signoff run or signoff sim --out wrote (it holds spec/values.csv)."""
+signoff run or signoff sim --out wrote (it holds spec/values.csv). Each plot's title names the
+bench and the commit that ran it: set COMMIT to that commit when the run is not of the work
+tree's HEAD."""
 
 
 # ---- run folders, limits, tables ----------------------------------------------------------------
@@ -74,9 +77,33 @@ def corner(run_dir):
     return name.replace("_sample_", " sample ")
 
 
+def commit():
+    """The commit that made the run: $COMMIT, else the work tree's HEAD, marked when it is dirty."""
+    given = os.environ.get("COMMIT", "").strip()
+    if given:
+        return given
+    try:
+        head = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", ROOT, "diff", "--quiet", "HEAD"]).returncode != 0
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise MeasureError(f"cannot tell the commit (set COMMIT): {e}") from e
+    if not head:
+        raise MeasureError("cannot tell the commit (set COMMIT)")
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def bench(run_dir):
+    """The bench that names a run folder's parent, SIGNOFF/spec/BENCH/CORNER."""
+    name = os.path.basename(os.path.dirname(os.path.normpath(os.path.abspath(run_dir))))
+    if not name or name in (".", "..", os.sep):
+        raise MeasureError(f"cannot tell the bench from the folder {run_dir!r}")
+    return name
+
+
 def title(what, run_dir):
-    """Two lines: what, at which corner and on which netlist; then the run folder it came from."""
-    return f"{what}: {corner(run_dir)}, {netlist(run_dir)}\n{os.path.normpath(run_dir)}"
+    """Two lines: what, at which corner and on which netlist; then the bench and the commit."""
+    return f"{what}: {corner(run_dir)}, {netlist(run_dir)}\nbench {bench(run_dir)}, commit {commit()}"
 
 
 def read_sweep(path, names):
@@ -279,7 +306,7 @@ def corners(signoff_dir, out):
     a2.axhline(0.0, color="0.5", lw=0.5)
     a1.legend(fontsize=7.5)
     fig.suptitle(f"Steady swing and frequency error: {len(names)} corners, {kinds.pop()}\n"
-                 f"{os.path.normpath(os.path.join(spec, 'values.csv'))}", fontsize=8.5)
+                 f"benches envelope and freq, commit {commit()}", fontsize=8.5)
     fig.tight_layout()
     save(fig, out)
 

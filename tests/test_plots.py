@@ -34,13 +34,28 @@ def png_size(path):
 
 # ---- titles --------------------------------------------------------------------------------------
 
-def test_title_names_folder_corner_netlist(tmp_path):
+def test_title_names_bench_commit_corner_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("COMMIT", "abc1234")
     d = run_folder(tmp_path / "spec" / "startup" / "ss_hot")
-    assert plots.title("Start-up", d) == f"Start-up: ss_hot, transistors, vt_ca extracted\n{d}"
+    assert plots.title("Start-up", d) == "Start-up: ss_hot, transistors, vt_ca extracted\nbench startup, commit abc1234"
     s = run_folder(tmp_path / "spec" / "loopgain" / "tt_sample_3", extracted=False)
-    assert plots.title("Loop", s).startswith("Loop: tt sample 3, transistors, schematic\n")
+    assert plots.title("Loop", s) == "Loop: tt sample 3, transistors, schematic\nbench loopgain, commit abc1234"
+    assert str(tmp_path) not in plots.title("Loop", s)
     with pytest.raises(MeasureError):
         plots.netlist(tmp_path)
+
+
+def test_commit_from_git_without_the_variable(monkeypatch):
+    monkeypatch.delenv("COMMIT", raising=False)
+    got = plots.commit()
+    assert len(got.split()[0]) >= 7 and all(c in "0123456789abcdef" for c in got.split()[0])
+
+
+def test_commit_outside_a_checkout_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("COMMIT", raising=False)
+    monkeypatch.setattr(plots, "ROOT", str(tmp_path))
+    with pytest.raises(MeasureError):
+        plots.commit()
 
 
 def test_limits_from_the_locked_file():
