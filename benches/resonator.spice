@@ -13,18 +13,21 @@
 * Rm at temperature T (K), with Q(T) = 2000 sqrt(300/T): Rm = w0 m sqrt(T/300) / (2000 eta^2)
 .param vt_rm300 = {vt_w0*vt_m/(2000*vt_eta*vt_eta)}
 
-.subckt vt_resonator ACT SENSE ROT XM x0=1.5e-6 rmscale=1 rmfix=0
+.subckt vt_resonator ACT SENSE ROT XM x0=1.5e-6 xd=0 rmscale=1 rmfix=0
 * electrode capacitances to the rotor (comb plus bond)
 CACT ACT ROT 0.3p
 CSEN SENSE ROT 0.3p
 * motional branch: Rm follows the run's temperature through temper
 BRM ACT n1 I = V(ACT,n1) / ({rmscale} * ({rmfix} > 0 ? {rmfix} : {vt_rm300}*sqrt((temper+273.15)/300)))
 LM n1 n2 {vt_lm}
-CM n2 SENSE {vt_cm}
+CM n3 SENSE {vt_cm}
 * release current: holds eta w0 x0 in Lm through the operating point, then steps to 0 in 1 ns
 IREL n2 n1 PWL(0 {vt_eta*vt_w0*x0} 1n 0)
+* displacement release: holds k xd / eta across Cm through the operating point, then steps to 0
+* in 1 ns; 0 V unless xd is given
+VREL n2 n3 PWL(0 {-xd*vt_k/vt_eta} 1n 0)
 * displacement readout in um: x = eta v(Cm) / k
-EXM XM 0 n2 SENSE {1e6*vt_eta/vt_k}
+EXM XM 0 n3 SENSE {1e6*vt_eta/vt_k}
 .ends vt_resonator
 
 * twin: the same RLC ringing down alone, the frequency reference

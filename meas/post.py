@@ -8,6 +8,8 @@ from meas import osc
 from meas.osc import MeasureError
 
 F0 = 32768.0
+# CAO's linear window about VCM (the charge amplifier's output range)
+LINEAR_V = 0.55
 
 
 def _table(name, cols):
@@ -98,6 +100,33 @@ def envelope(tabs):
     return out
 
 
+def release_x(tabs):
+    """Displacement release at 2.0 um beside the velocity release (DR1): CAO's excursion about
+    VCM, the time until CAO stays within its linear window, and the envelope's change over the
+    100 cycles after that and over the velocity release's first 100 cycles."""
+    tab, tab_v = tabs
+    t, x = tab["time"], tab["v(xm)"]
+    d = tab["v(xdut.cao)"] - tab["v(xdut.vcm)"]
+    out = {"caovcm_min_v": d.min(), "caovcm_max_v": d.max()}
+    # find the last sample outside the window; the window starts at the next one
+    out_idx = np.nonzero(np.abs(d) > LINEAR_V)[0]
+    if out_idx.size and out_idx[-1] == t.size - 1:
+        out.update(t_linear_us=1e6 * t[-1], linear=0)
+        raise MeasureError(f"CAO - VCM is still outside +-{LINEAR_V} V at the run's end, "
+                           f"{1e6 * t[-1]:.0f} us: no dx_100_nm", out)
+    t_lin = 0.0 if out_idx.size == 0 else t[out_idx[-1] + 1]
+    out.update(t_linear_us=1e6 * t_lin, linear=1)
+    # measure the 100 cycles from t_lin as from a release
+    m = t >= t_lin
+    try:
+        out["dx_100_nm"] = 1000.0 * osc.envelope_change(t[m] - t_lin, x[m], 100, F0)
+    except MeasureError as e:
+        raise MeasureError(f"after CAO's return at {1e6 * t_lin:.0f} us: {e}", out) from e
+    out["dx_2um_nm"] = 1000.0 * osc.envelope_change(tab_v["time"], tab_v["v(xm)"], 100, F0,
+                                                   t_from=2.0 / F0)
+    return out
+
+
 def ripple(tab):
     """Period deviation between rising CLK crossings of VDD/2, with and without the square, and the
     ripple left at each node about its cycle's harmonic fit (DR4)."""
@@ -183,6 +212,8 @@ BENCHES = {
     "freq": ("freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"], freq),
     "envelope": (("envelope1.txt", "envelope2.txt"),
                  (["v(xm)"], ["v(xm)", "v(xdut.cao)", "v(xdut.vcm)", "v(xdut.do)"]), envelope),
+    "release_x": (("release_x1.txt", "release_x2.txt"),
+                  (["v(xm)", "v(xdut.cao)", "v(xdut.vcm)"], ["v(xm)"]), release_x),
     "testmode": ("testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"], testmode),
     "chatter": ("chatter.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.lo)", "v(xdut.do)"], chatter),
     "ripple": ("ripple.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)",
@@ -205,7 +236,11 @@ def main(argv):
             if not np.isfinite(v):
                 raise MeasureError(f"{k} is not finite")
     except MeasureError as e:
-        print(f"post {argv[0]}: {e}", file=sys.stderr)
+        # print the figures measured before the failure, then fail
+        partial = e.args[1] if len(e.args) > 1 else {}
+        for k, v in partial.items():
+            print(f"{k} = {v:.6g}")
+        print(f"post {argv[0]}: {e.args[0]}", file=sys.stderr)
         return 1
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")

@@ -64,6 +64,8 @@ for s in "${steps[@]}"; do
               --samples 0 --out build/review/poweron ;;
     poweron_mc) step poweron_mc "Power-on start, 30 samples at tt and ss_cold" poweron \
               --corner tt,ss_cold --samples 30 --out build/review/poweron_mc ;;
+    release_x) step release_x "Displacement release at 2.0 um beside the velocity release, five corners" \
+              release_x --corner "$corners" --out build/review/release_x ;;
     poweron_logs) logs poweron_logs build/review/poweron \
               "The run was stopped after the five corners and the 60 samples at tt and ss_cold had finished, on its way through samples at ss_hot that the review does not ask for." ;;
     *) echo "review: unknown step $s" >&2; status=1 ;;

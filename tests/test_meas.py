@@ -211,9 +211,67 @@ def test_post_envelope_known_swing(tmp_path, monkeypatch, capsys):
     assert out["caovcm_max_v"] == pytest.approx(0.255 * 2.0, rel=0.01)
 
 
+def release_x_tables(path, k_lin, n_cycles=125.3):
+    """Displacement release: CAO - VCM = -0.4 + 0.3 cos(w t) until cycle k_lin, 0.3 cos(w t) after,
+    so it leaves -0.55 V for the last time at phase 4 pi / 3 of cycle k_lin - 1; the envelope is
+    0.5 um until then and grows as 1.4 - 0.4 exp(-pi n / Q) from there. The velocity release
+    decays as 1.4 + 0.6 exp(-pi n / Q)."""
+    q = 2000.0
+    t = np.arange(0.0, n_cycles / F0, 20e-9)
+    t_lin = (k_lin - 1.0 / 3.0) / F0
+    c = np.cos(2 * np.pi * F0 * t)
+    d = np.where(t < k_lin / F0, -0.4 + 0.3 * c, 0.3 * c)
+    n = F0 * (t - t_lin)
+    a = np.where(t < t_lin, 0.5, 1.4 - 0.4 * np.exp(-np.pi * n / q))
+    vcm = np.full_like(t, 0.85)
+    write_table(path / "release_x1.txt", ["v(xm)", "v(xdut.cao)", "v(xdut.vcm)"],
+                [t, a * np.sin(2 * np.pi * F0 * t), vcm + d, vcm])
+    tv = np.arange(0.0, 100.3 / F0, 20e-9)
+    av = 1.4 + 0.6 * np.exp(-np.pi * F0 * tv / q)
+    write_table(path / "release_x2.txt", ["v(xm)"], [tv, av * np.sin(2 * np.pi * F0 * tv)])
+    return t_lin
+
+
+def test_post_release_x_known_return(tmp_path, monkeypatch, capsys):
+    t_lin = release_x_tables(tmp_path, 20)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["release_x"]) == 0
+    out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())}
+    assert out["caovcm_min_v"] == pytest.approx(-0.7, abs=1e-3)
+    assert out["caovcm_max_v"] == pytest.approx(0.3, abs=1e-3)
+    assert out["t_linear_us"] == pytest.approx(1e6 * t_lin, abs=0.05)
+    assert out["linear"] == 1
+    # growth over 100 cycles from the return: 0.4 (1 - exp(-pi 100 / 2000)) = 58.1 nm
+    assert out["dx_100_nm"] == pytest.approx(58.1, rel=0.01)
+    assert out["dx_2um_nm"] == pytest.approx(-87.2, rel=0.01)
+
+
+def test_post_release_x_fails_when_cao_never_returns(tmp_path, monkeypatch, capsys):
+    # CAO back at cycle 40 of a 125-cycle run leaves only 85 cycles to fit
+    release_x_tables(tmp_path, 40)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["release_x"]) == 1
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())
+    assert "dx_100_nm" not in out and out["linear"] == "1"
+    # CAO outside its window at the run's end, a trough: the run's length is the failing figure
+    release_x_tables(tmp_path, 200, n_cycles=125.5)
+    assert post.main(["release_x"]) == 1
+    out = {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())}
+    assert out["linear"] == 0
+    assert out["t_linear_us"] == pytest.approx(1e6 * 125.5 / F0, abs=0.05)
+    assert "dx_100_nm" not in out
+
+
+def test_post_release_x_garbled_table_fails(tmp_path, monkeypatch):
+    release_x_tables(tmp_path, 20)
+    (tmp_path / "release_x1.txt").write_text("time v(xm) v(xdut.cao) v(xdut.vcm)\n0 1 nan\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["release_x"]) == 1
+
+
 def test_post_missing_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for b in ("freq", "envelope", "ripple"):
+    for b in ("freq", "envelope", "ripple", "release_x"):
         assert post.main([b]) == 1
     monkeypatch.delenv("SIGNOFF_DIR")
     assert post.main(["freq"]) == 1
