@@ -29,9 +29,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* run the displacement release at 2.0 um: CAO's offset decays, then 100 cycles
+* run the displacement release at 2.0 um: CAO returns to its window after ~5.3 ms at tt, then 100 cycles
 save v(xm) v(xdut.cao) v(xdut.vcm)
-tran 100n 7.0m 0 100n
+tran 100n 12m 0 100n
 wrdata release_x1.txt v(xm) v(xdut.cao) v(xdut.vcm)
 
 * run the velocity release at 2.0 um, 100 cycles, as in the envelope bench
