@@ -19,7 +19,7 @@ CCLK clk 0 20f
 .option klu
 .control
 set num_threads=1
-save v(xm) v(xdut.rstb)
+save v(xm) v(xdut.rstb) v(xdut.xlim.rstd)
 * stop once the displacement reaches 10 nm, ten times its release
 stop when v(xm) > 0.01
 stop when v(xm) < -0.01
@@ -28,6 +28,10 @@ let tend = time[length(time)-1]
 meas tran trel when v(xdut.rstb)=0.5 rise=1
 let t_release_us = (trel - 10u)*1e6
 echo "t_release_us = $&t_release_us"
+* measure the limiter's output-stage release after RSTB (its own delay)
+meas tran trstd when v(xdut.xlim.rstd)=0.5 rise=1
+let t_lim_delay_us = (trstd - trel)*1e6
+echo "t_lim_delay_us = $&t_lim_delay_us"
 * report the run's end when 10 nm is never reached: a failing figure, not a skip
 let xend = abs(v(xm)[length(time)-1])
 if xend >= 0.01

@@ -155,16 +155,37 @@ XS3YA B3Y  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.1
 XS3YB VBL  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSVA  VCM  RSTB QV  QV  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSVB  VBL  RSTB QV  QV  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- output stage's release, RSTD: RSTB delayed by 34 to 102 us (ff_hot to ss_cold), so the
+* inverter is reset to its trip with O5 already at its post-release level: the chain's own release
+* moves O5 by up to ~0.1 V within ~2 us, then O5 settles with tau ~40 us (ss_cold)
+* RSTL: RSTB inverted, on VA like RSTB
+XRN   RSTL RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRP   RSTL RSTB VA  VA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* XDC: a copy of the IB diode at W/L 1/40 of its 1/1 (~25 nA), as the lvt diode for tracking
+XDC1  DC1  IB  VA  VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XDC2  RD   IB  DC1 VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* CD ~2 pF: RD reaches the inverter's trip (~VA/2) 56 us after RSTB at tt, past O5's settling
+XCD   RD   VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* XDD empties CD within ~0.2 us at each reset, so the delay restarts every time
+XDD   RD   RSTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* first inverter: L = 2 keeps the crowbar small while RD rises slowly
+XDN   RDB  RD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDP   RDB  RD   VA  VA  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* snap: once RDB falls, RD goes to VA, one clean edge and no idle current; weak, XDD wins
+XDS   RD   RDB  VA  VA  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* second inverter drives the six switch gates (~10 fF)
+XEN   RSTD RDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEP   RSTD RDB  VA  VA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * output stage: I5 and VMF tied to LO through RL, so the inverter rests at its own trip point
 * (input on output); pairs around their own middle node, as above, so no new junction on I5 or VMF
-* carries a bias and their gates on RSTB stay 0.4 V or more above both nodes once released
-XSI1  I5   RSTB QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSI2  RL   RSTB QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSM1  VMF  RSTB QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSM2  RL   RSTB QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* carries a bias and their gates on RSTD stay 0.4 V or more above both nodes once released
+XSI1  I5   RSTD QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSI2  RL   RSTD QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSM1  VMF  RSTD QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSM2  RL   RSTD QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RL: LO in reset, VCM once released, so the pairs never face LO's rail-to-rail swing.
 * XSL1 lvt, well on VDD (LO reaches VDD); its leak at LO = VDD goes to VCM through XSL2
-XSL1  RL   RSTB LO  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XSL2 only carries XSL1's leak (pA); it turns on at RSTB ~ VCM + Vth, after the pairs are off
-XSL2  RL   RSTB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSL1  RL   RSTD LO  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XSL2 only carries XSL1's leak (pA); it turns on at RSTD ~ VCM + Vth, after the pairs are off
+XSL2  RL   RSTD VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_lim
