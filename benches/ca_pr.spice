@@ -3,7 +3,8 @@
 VDD vdd 0 {vdd}
 IIB ib 0 1u
 VVCM vcm 0 {0.47*vdd}
-XA vdd 0 vcm vcm oout ib vt_ca_ota
+* PG's reset switch open
+XA vdd 0 vcm vcm oout ib vdd vt_ca_ota
 VINN vcm inn 0
 VCAO cao vcm 0
 XPR vdd 0 ib vcm inn cao vt_ca_pr

@@ -24,9 +24,19 @@ let va_v = v(xdut.va)
 let drop_mv = 1000*(v(vdd) - v(xdut.va))
 echo "va_v = $&va_v"
 echo "va_drop_mv = $&drop_mv"
-* print each node's transfer from VDD at 1 and 10 MHz, mV/V (VA in V/V)
-foreach f 1 10
-  ac lin 1 {$f}meg {$f}meg
+* print each node's transfer from VDD at 0.1, 0.3, 1, 3 and 10 MHz, mV/V (VA in V/V)
+foreach f 0p1 0p3 1 3 10
+  * name the two lowest frequencies in kHz for ac
+  set hz = {$f}meg
+  strcmp tenth $f 0p1
+  if $tenth = 0
+    set hz = 100k
+  end
+  strcmp third $f 0p3
+  if $third = 0
+    set hz = 300k
+  end
+  ac lin 1 $hz $hz
   let va = mag(v(xdut.va))
   let vcm = 1000*mag(v(xdut.vcm))
   let cao = 1000*mag(v(xdut.cao) - v(xdut.vcm))

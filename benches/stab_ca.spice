@@ -11,10 +11,10 @@ VTONE tonesrc 0 {0.47*vdd}
 RTONE tonesrc tone 1k
 CSEN sense 0 0.3p
 CWS sense 0 50f
-XA vdd 0 vcm inn oo ib vt_ca_ota
+XA vdd 0 vcm inn oo ib rsb vt_ca_ota
 VPR cao oo DC 0 AC 1
 IINJ 0 cao DC 0 AC 0
-XN vdd 0 sense tone test vcm inn cao ib 0 vt_ca_net
+XN vdd 0 sense tone test vcm inn cao ib 0 rsb vt_ca_net
 IIB2 ib2 0 1u
 XDIF vdd 0 cao vcm do ib2 vdd vt_diff
 CDO do 0 0.55p

@@ -9,7 +9,8 @@ set m5_w      1      ;# XM5: 8 fingers of 1
 set m5_l      1
 set m5_nf     8
 set mb_w      2
-set mt_w      4
+set mt_w      7.5    ;# XMT: 2 fingers of 7.5, L = 6
+set mt_l      6
 set m6_w      4      ;# XM6: 2 fingers of 4
 set pmos_l    2
 set bias_w    1      ;# XMPU, XMPP
@@ -23,19 +24,21 @@ set pr_nf     4
 set pr_m      7
 set rg_w      0.42   ;# XRIN, XRIP, XSRA, XSRB
 set rg_l      0.5
+set ps_w      1      ;# XPRA, XPRB, XPRS
+set ps_l      1
 set sr_l      0.35
 set cq_w      20
 set cq_l      20
 set cq_nf     3
 set sw_l      0.15
 set swp_l     0.35   ;# lvt PMOS switches
-set res_w     0.35   ;# XRPG, XRQ: 40 segments of 25 = 1000
+set res_w     0.35   ;# XRQ: 40 segments of 25 = 1000
 set res_seg   25
 set res_nx    40
 set cf_unit   5      ;# CF and CT units
 set cb_size   10
 set cc_size   8
-set cpg_size  22
+set cpg_size  30
 
 set out build/gds/vt_ca.gds
 
@@ -264,11 +267,10 @@ for {set j 0} {$j <= 8} {incr j} { lappend nets [expr {$j % 2 ? "VSS" : "NBD"}] 
 mos mnd $N 1 $nd_l 8 1 $nets [lrepeat 8 NBD] VSS
 mos msa $N 1 $nd_l 5 1 {GA {} {} {} {} VSS} [lrepeat 5 NBD] VSS
 
-# quiet-rail MOS capacitors and filter resistors, under the capacitors
+# quiet-rail MOS capacitors and filter resistor, under the capacitors
 set y_under [dict get $ycol L]
 mos cq $N $cq_w $cq_l $cq_nf 1 {VSS VSS VSS VSS} {VQ VQ VQ} VSS
-res rpg $res_nx $res_seg IB PG 0.0 0.0 1
-res rq  $res_nx $res_seg VDD VQ 37.0 1.2
+res rq  $res_nx $res_seg VDD VQ
 set y_over [dict get $ycol L]
 
 # the pseudo-resistor's halves, INN's next to CF
@@ -282,9 +284,10 @@ mos msb $N 1 $nd_l 5 1 {GB {} {} {} {} VSS} [lrepeat 5 NBD] VSS
 puts "vt_ca: column L placed, [format %.1f [dict get $ycol L]] um high"
 
 # ---- trunks: one metal-3 line per net and column in the channel, column L's on the left;
-# INN's lines at the channel's two edges, next to their pins, with quiet lines beside them
-set orderL {INN {} VCM QA GA PA IB VSS NBD VQ PG VDD GB X CAO}
-set orderR {CAO D1B D1A TAIL PG VDD VSS VQ IB QA PA CTP RM RSB RST TB TI TONE TEST {} SENSE VCM {} INN}
+# INN's lines at the channel's two edges, next to their pins, with quiet lines beside them;
+# PG's line between VDD's and IB's, which move with it
+set orderL {INN {} VCM QA GA PA IB VSS NBD VQ VDD GB X CAO}
+set orderR {CAO D1B D1A TAIL VSS VDD PG IB PM VQ QA PA CTP RM RSB RST TB TI TONE TEST {} SENSE VCM {} INN}
 set xt [dict create]
 set k 0
 foreach n $orderL {
@@ -307,8 +310,6 @@ mos i1n $N 0.42 $sw_l 1 1 {TB VSS} {TEST} VSS
 mos i1p $P 0.84 $sw_l 1 1 {TB VQ} {TEST} VQ
 mos i2n $N 0.42 $sw_l 1 1 {TI VSS} {TB} VSS
 mos i2p $P 0.84 $sw_l 1 1 {TI VQ} {TB} VQ
-mos s3n $N 0.42 $sw_l 1 1 {SENSE VCM} {TI} VSS
-mos s3p $P 0.42 $sw_l 1 1 {SENSE VCM} {TB} VQ
 mos s2n $NL 1 $sw_l 1 1 {CTP VCM} {TB} VSS
 mos s2p $PL 1 $swp_l 1 1 {CTP VCM} {TI} VQ
 mos s4n $NL 1 $sw_l 1 1 {CTP TONE} {TI} VSS
@@ -332,19 +333,27 @@ mos m1 $PL $pair_w $pair_l 10 1 \
     {TAIL INN INN VCM VCM VCM VCM INN INN TAIL} TAIL
 mos s1n $NL 1 $sw_l 1 1 {SENSE INN} {TB} VSS
 mos s1p $PL 1 $swp_l 1 1 {SENSE INN} {TI} VQ
+# S3 beside S1: SENSE's trunk stays short, clear of the rail's pins
+mos s3n $N 0.42 $sw_l 1 1 {SENSE VCM} {TI} VSS
+mos s3p $P 0.42 $sw_l 1 1 {SENSE VCM} {TB} VQ
 
-# tail, bias diode and reset inverter
-mos mt  $PL $mt_w $pmos_l 1 1 {TAIL VDD} {PG} VDD
+# tail, bias diode, PG's pseudo-resistor and the reset inverter
+mos mt  $PL $mt_w $mt_l 2 1 {VDD TAIL VDD} {PG PG} VDD
 mos mb  $PL $mb_w $pmos_l 1 1 {IB VDD} {IB} VDD
+# pseudo-resistor and its reset switch, in wells on PM
+mos pra $P $ps_w $ps_l 1 1 {IB PM} {PM} PM
+mos prb $P $ps_w $ps_l 1 1 {PG PM} {PM} PM
+mos prs $P $ps_w $rg_l 1 1 {IB PG} {RSB} PM
 mos rin $N $rg_w $rg_l 1 1 {RSB VSS} {RST} VSS
-mos rip $P $rg_w $rg_l 1 1 {RSB VDD} {RST} VDD
+mos rip $P $rg_w $rg_l 1 1 {RSB VQ} {RST} VQ
 puts "vt_ca: column R placed, [format %.1f [dict get $ycol R]] um high"
 foreach n [dict keys $pins] {
     if {![dict exists $xt $n]} { error "net $n has no trunk" }
 }
 
 # ---- capacitors over column L's MOS capacitors and resistors, bottom to top: band, row 2, row 1
-set band_nets {VDD IB PG VSS}
+# PG between VDD and IB here too
+set band_nets {VSS VDD PG IB}
 set yb [dict create]
 set k 0
 foreach n $band_nets { dict set yb $n [expr {$y_under + 1.0 + $k * 1.0}]; incr k }
@@ -486,6 +495,13 @@ foreach s {L R} {
     via3_pad $x $y_inn
     dict set taps [list $s INN] $y_inn
 }
+# Shield INN's crossing of the channel from the trunks below: metal 4 on VSS
+rect m4 [expr {[dict get $xt {L INN}] + 1.0}] [expr {$y_inn - 0.9}] \
+    [expr {[dict get $xt {R INN}] - 1.0}] [expr {$y_inn + 0.9}]
+foreach s {L R} {
+    via3_pad [dict get $xt [list $s VSS]] $y_inn
+    dict lappend taps [list $s VSS] $y_inn
+}
 
 # row 1: CPG left of the array
 single cpg $cpg_size PG VDD [expr {$ax0 + $ux0 - 3.0}] [expr {$ay0 + $uy0}]
@@ -496,7 +512,7 @@ puts "vt_ca: capacitors placed from [format %.1f $y_under] to [format %.1f $cap_
 foreach n $band_nets {
     foreach s {L R} { if {[dict exists $xt [list $s $n]]} { dict lappend taps [list $s $n] [dict get $yb $n] } }
 }
-set busy [concat [dict values $yb] [list $y_cao $y_caor $y_ctp $y_inn $y_inn $y_d1b $y_d1b]]
+set busy [concat [dict values $yb] [list $y_cao $y_caor $y_ctp $y_inn [expr {$y_inn - 0.8}] [expr {$y_inn + 0.8}] $y_d1b $y_d1b]]
 foreach n {PA QA VCM VQ} {
     set lo {}
     set hi {}

@@ -1,19 +1,21 @@
 * Viotick charge amplifier
 .subckt vt_ca VDD VSS SENSE TONE TEST VCM CAO IB RST
-XA VDD VSS VCM INN CAO IB vt_ca_ota
-XN VDD VSS SENSE TONE TEST VCM INN CAO IB RST vt_ca_net
+XA VDD VSS VCM INN CAO IB RSB vt_ca_ota
+XN VDD VSS SENSE TONE TEST VCM INN CAO IB RST RSB vt_ca_net
 .ends vt_ca
 
 * ---------------------------------------------------------------------------------------------
 * Two-stage Miller OTA: PMOS lvt input pair, NMOS mirror load, NMOS common-source second stage,
 * PMOS current-source load. OUT = -A (INN - INP).
-.subckt vt_ca_ota VDD VSS INP INN OUT IB
+.subckt vt_ca_ota VDD VSS INP INN OUT IB RSB
 XMB   IB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bias diode, 1 uA in; L = 2 for mirror accuracy; lvt keeps IB at 0.6 V or more at ss_cold
 XCB   IB   VDD  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ~0.2 pF from the bias line to VDD: VDD ripple moves the PMOS gates with their sources
-XMT   TAIL PG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail 2 uA (2x the diode); weak inversion keeps its vds_sat near 0.1 V at ss_cold, 1.62 V
+XMT   TAIL PG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* tail ~2 uA; weak inversion keeps its vds_sat near 0.1 V at ss_cold, 1.62 V; L = 6 for a low
+* gds, since its Vds is only ~0.25 V there and L = 2 passed VA's ripple into TAIL; W = 15, not
+* 6, for the long device's higher Vth
 XM1A  D1A  INN  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1B  D1B  INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * input pair, 1 uA each, W/L = 32, weak inversion, gm ~27 uS; well on TAIL: no body effect,
@@ -27,17 +29,23 @@ XM5   OUT  D1B  VSS  VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 XM6   OUT  PG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * second-stage current source, 4 uA (4x the diode); CAO reaches VDD - 0.15 V
 XCC   D1B  OUT  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRPG  IB   PG   VSS  sky130_fd_pr__res_high_po w=0.35 l=1000
-XCPG  PG   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* PG: IB through ~0.9 MOhm, 1 pF to the rail (170 kHz), so the sources' Vsg holds through the
-* supply's 5 ns edges
 * Miller capacitor ~0.14 pF: GBW 14 to 22 MHz; the feedback loop (beta ~0.2) crosses at 3 to
 * 6 MHz with PM > 75 deg, 40 dB at f0: ~0.6 deg of lag
+XPRA  PM   PM   IB   PM   sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRB  PM   PM   PG   PM   sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PG from IB through a pseudo-resistor: two diodes back to back, regular Vt, >= 1 GOhm at
+* every corner, so the sink's ripple on IB stays off the sources' gates even at 0.1 MHz; well on
+* the middle node PM, so no junction of PG faces the rail
+XPRS  PG   RSB  IB   PM   sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* shorts the pseudo-resistor while RST is high, so PG starts at IB; off at Vgs ~ +0.6 V after
+XCPG  PG   VDD  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* PG: ~1.9 pF to the rail, so the sources' Vsg holds through the supply's edges; what PG's
+* wiring couples to anything else, about 1 % of it, sets the rest
 .ends vt_ca_ota
 
 * ---------------------------------------------------------------------------------------------
 * Feedback network, test switches and their drivers, pseudo-resistor.
-.subckt vt_ca_net VDD VSS SENSE TONE TEST VCM INN CAO IB RST
+.subckt vt_ca_net VDD VSS SENSE TONE TEST VCM INN CAO IB RST RSB
 XCF1  INN  CAO  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCF2  INN  CAO  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCF3  INN  CAO  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -84,7 +92,8 @@ XS4P  CTP  TB   TONE VQ   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29
 * ---- power-on reset: INN to CAO through two small series PMOS while RST is high; small, so
 * the release leaves about 1 fC on INN; INN's device in VCM's well like the pseudo-resistor's
 XRIN  RSB  RST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRIP  RSB  RST  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRIP  RSB  RST  VQ   VQ   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inverter on VQ: RSB faces INN through the switches' overlap and wiring, so it stays quiet
 XSRA  RM   RSB  INN  VCM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSRB  RM   RSB  CAO  CAO  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_ca_net
