@@ -4,9 +4,9 @@
 VFAST vf 0 PWL(0 0 10u {vdd})
 VSLOW vs 0 PWL(0 0 1m {vdd})
 
-* one bias block on each ramp; RST and RSTB unloaded
-XBF vf 0 cf df lf bf vcmf rstf rstbf vt_bias
-XBS vs 0 cs ds ls bs vcms rsts rstbs vt_bias
+* one bias block on each ramp; IBPOR unloaded
+XBF vf 0 cf df lf bf porf vcmf vt_bias
+XBS vs 0 cs ds ls bs pors vcms vt_bias
 
 * block-like loads: PMOS diodes to the supply (the blocks' IB input), current sensed in the CA's one
 VMF vf vfm 0

@@ -2,7 +2,8 @@
 .subckt viotick VDD VSS SENSE ACT TONE TEST CLK
 * the small-signal path on the filtered rail VA; the pulsed output stages on VDD
 XRAIL VDD VSS VA vt_rail
-XBIAS VA  VSS IBCA IBDIF IBLIM IBBUF VCM RST RSTB vt_bias
+XBIAS VA  VSS IBCA IBDIF IBLIM IBBUF IBPOR VCM vt_bias
+XPOR  VDD VA  VSS IBPOR RST RSTB vt_por
 XCA   VA  VSS SENSE TONE TEST VCM CAO IBCA RST vt_ca
 XDIF  VA  VSS CAO VCM DO IBDIF RSTB vt_diff
 XLIM  VDD VA  VSS DO VCM LO CLK IBLIM RSTB vt_lim
@@ -27,4 +28,5 @@ CWIB1 IBCA VSS 45f
 CWIB2 IBDIF VSS 45f
 CWIB3 IBLIM VSS 45f
 CWIB4 IBBUF VSS 45f
+CWIB5 IBPOR VSS 45f
 .ends viotick

@@ -1,5 +1,5 @@
-* Viotick bias and power-on reset
-.subckt vt_bias VDD VSS IBCA IBDIF IBLIM IBBUF VCM RST RSTB
+* Viotick bias
+.subckt vt_bias VDD VSS IBCA IBDIF IBLIM IBBUF IBPOR VCM
 * ---- beta-multiplier core: M1 diode, M2 = 4 x M1 with RB in its source; PMOS 1:1 mirror on top
 * M1: W/L 4/2, moderate inversion at 1 uA; long L for matching and output resistance
 XM1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,6 +28,8 @@ XMO1 IBCA NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XMO2 IBDIF NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO3 IBLIM NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO4 IBBUF NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IBPOR: W/L 1/8 against M1's 4/2, ~75 nA; the power-on reset releases only while it flows
+XMO5 IBPOR NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- VCM: VA/2, the centre of the CA's output window; 2 MOhm in all; Thevenin 0.5 MOhm
 XRV1 VDD VD1 VSS sky130_fd_pr__res_high_po w=0.35 l=1076
 XRV2 VD1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076
@@ -36,19 +38,4 @@ XCV1 VSS VD1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.5
 * second pole: 1 MOhm with ~20 pF: ~8 kHz; this capacitor also sets VCM's impedance at f0 (~250 kOhm)
 XRV3 VD1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=1077
 XCV2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* ---- power-on reset: RST high, RSTB low, until CPOR charges from a 25 nA copy of the core's current
-* MPC: four 1 x 20 um PMOS in series on PB, W/L 1/80 against M3's 1/2: IREF/40
-XMPC1 PC1 PB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPC2 PC2 PB  PC1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPC3 PC3 PB  PC2 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPC4 PC  PB  PC3 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CPOR: ~14 pF of NMOS gate, about 0.3 ms to the inverter's trip; a capacitor, so one draw
-XCPOR VSS PC  VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* inverters: long devices keep the crowbar small while PC crosses slowly
-XIRN  RST  PC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIRP  RST  PC  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIBN  RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIBP  RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* snap: once RST falls, PC is pulled to VDD, so the release is one clean edge
-XMSN  PC   RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_bias
