@@ -4,7 +4,8 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 corners=tt,ss_cold,ss_hot,ff_cold,ff_hot
 steps=("$@")
-[ ${#steps[@]} -gt 0 ] || steps=(blocks headroom testmode startrest poweron poweron_mc)
+[ ${#steps[@]} -gt 0 ] || steps=(blocks headroom testmode startrest poweron poweron_mc vrel vrel_mc brownout \
+  supplystep release_x)
 log=$(mktemp)
 status=0
 
@@ -62,10 +63,18 @@ for s in "${steps[@]}"; do
               --corner tt,ss_cold --samples 30 --out build/review/startrest ;;
     poweron) step poweron "Power-on start at five corners" poweron --corner "$corners" \
               --samples 0 --out build/review/poweron ;;
-    poweron_mc) step poweron_mc "Power-on start, 30 samples at tt and ss_cold" poweron \
-              --corner tt,ss_cold --samples 30 --out build/review/poweron_mc ;;
+    poweron_mc) step poweron_mc "Power-on start, 30 samples at ss_cold (tt's 30 run in CI)" poweron \
+              --corner ss_cold --samples 30 --out build/review/poweron_mc ;;
     release_x) step release_x "Displacement release at 2.0 um beside the velocity release, five corners" \
               release_x --corner "$corners" --out build/review/release_x ;;
+    vrel) step vrel "Release level and timing of the power-on reset at five corners, schematic" vrel \
+              --corner "$corners" --out build/review/vrel ;;
+    vrel_mc) step vrel_mc "Release level and timing of the power-on reset, 30 samples at tt, schematic" \
+              vrel --corner tt --samples 30 --out build/review/vrel_mc ;;
+    brownout) step brownout "Brown-out to 1.0 V for 50 us while running, five corners" brownout \
+              --corner "$corners" --out build/review/brownout ;;
+    supplystep) step supplystep "VDD stepped 1.62 -> 1.98 -> 1.62 V while running, five corners" \
+              supplystep --corner "$corners" --out build/review/supplystep ;;
     poweron_logs) logs poweron_logs build/review/poweron \
               "The run was stopped after the five corners and the 60 samples at tt and ss_cold had finished, on its way through samples at ss_hot that the review does not ask for." ;;
     *) echo "review: unknown step $s" >&2; status=1 ;;
