@@ -208,6 +208,87 @@ def testmode(tab):
     return {"cycles_back": back, "cao_step_mv": 1e3 * (after - before)}
 
 
+def brownout(tab):
+    """Whether RST fired in the supply's dip, and the time from the dip's end until the
+    envelope's lowest cycle, after which it grows again by 10 nm. An envelope that never falls
+    10 nm below its level at the dip held the oscillation: 0. One that fell and has not grown
+    10 nm over its lowest cycle by the run's end reads as the whole run after the dip."""
+    t, x, vdd = tab["time"], tab["v(xm)"], tab["v(vdd)"]
+    top, low = vdd[0], vdd.min()
+    if top - low < 0.2:
+        raise MeasureError(f"VDD falls only {1e3 * (top - low):.0f} mV: no dip in this run")
+    mid = 0.5 * (top + low)
+    down = osc.crossings(t, vdd - mid, 0.0, "fall")
+    up = osc.crossings(t, vdd - mid, 0.0, "rise")
+    if down.size != 1 or up.size != 1 or up[0] <= down[0]:
+        raise MeasureError("VDD must dip once and return")
+    rst = tab["v(xdut.rst)"] - 0.5 * tab["v(xdut.va)"]
+    fired = bool(np.any(rst[t >= down[0]] > 0.0))
+    mids, pk = osc.cycle_peaks(t, x)
+    before = pk[mids < down[0]]
+    after = mids > up[0]
+    if before.size < 1 or np.count_nonzero(after) < 5:
+        raise MeasureError("the run needs a cycle before the dip and 5 after it")
+    ma, pa = mids[after], pk[after]
+    k = int(np.argmin(pa))
+    if pa[k] > before[-1] - 0.01:
+        t_regrow = 0.0
+    elif pa[k:].max() - pa[k] >= 0.01:
+        t_regrow = ma[k] - up[0]
+    else:
+        t_regrow = t[-1] - up[0]
+    return {"rst_fired": int(fired), "vdd_min_v": low, "x_dip_um": before[-1],
+            "x_low_um": pa[k], "x_end_um": pa[-1], "t_regrow_ms": 1e3 * t_regrow}
+
+
+def _cycle_means(t, x, edges):
+    """Mean of x over each cycle between consecutive edges, with the cycles' end times."""
+    means = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        m = (t >= a) & (t <= b)
+        if np.count_nonzero(m) < 5:
+            raise MeasureError("fewer than 5 samples in a cycle")
+        tm, xm = t[m], x[m]
+        means.append(np.sum(0.5 * (xm[1:] + xm[:-1]) * np.diff(tm)) / (tm[-1] - tm[0]))
+    return edges[1:], np.array(means)
+
+
+def supplystep(tab):
+    """After each step of VDD: the largest shift of CAO - VCM's and of I5 - VMF's cycle mean from
+    its level before the step, and the time until each is back within 50 mV of that level; one
+    never back reads as the time to the next step or the run's end."""
+    t, vdd = tab["time"], tab["v(vdd)"]
+    mid = 0.5 * (vdd.max() + vdd.min())
+    if vdd.max() - vdd.min() < 0.1:
+        raise MeasureError("VDD does not step in this run")
+    steps = np.sort(np.concatenate([osc.crossings(t, vdd - mid, 0.0, e) for e in ("rise", "fall")]))
+    edges = osc.crossings(t, tab["v(xm)"], 0.0, "rise")
+    out = {"steps": steps.size}
+    for name, x in (("cao", tab["v(xdut.cao)"] - tab["v(xdut.vcm)"]),
+                    ("inv", tab["v(xdut.xlim.i5)"] - tab["v(xdut.xlim.vmf)"])):
+        te, mean = _cycle_means(t, x, edges)
+        shift, settle = 0.0, 0.0
+        for k, ts in enumerate(steps):
+            t_next = steps[k + 1] if k + 1 < steps.size else t[-1]
+            pre = mean[te < ts]
+            post_ = (te > ts) & (te <= t_next)
+            if pre.size < 3 or np.count_nonzero(post_) < 3:
+                raise MeasureError("the run needs 3 cycles before and after each step")
+            dev = mean[post_] - pre[-3:].mean()
+            shift = max(shift, float(np.abs(dev).max()))
+            out_of = np.nonzero(np.abs(dev) > 0.05)[0]
+            if out_of.size == 0:
+                back = 0.0
+            elif out_of[-1] == dev.size - 1:
+                back = t_next - ts
+            else:
+                back = te[post_][out_of[-1] + 1] - ts
+            settle = max(settle, back)
+        out[f"{name}_shift_mv"] = 1e3 * shift
+        out[f"t_{name}_ms"] = 1e3 * settle
+    return out
+
+
 BENCHES = {
     "freq": ("freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"], freq),
     "envelope": (("envelope1.txt", "envelope2.txt"),
@@ -216,6 +297,9 @@ BENCHES = {
                   (["v(xm)", "v(xdut.cao)", "v(xdut.vcm)"], ["v(xm)"]), release_x),
     "testmode": ("testmode.txt", ["v(xm)", "v(xt)", "v(xdut.cao)", "v(xdut.vcm)", "v(test)"], testmode),
     "chatter": ("chatter.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.lo)", "v(xdut.do)"], chatter),
+    "supplystep": ("supplystep.txt", ["v(xm)", "v(vdd)", "v(xdut.cao)", "v(xdut.vcm)", "v(xdut.xlim.i5)",
+                                      "v(xdut.xlim.vmf)"], supplystep),
+    "brownout": ("brownout.txt", ["v(xm)", "v(vdd)", "v(xdut.rst)", "v(xdut.va)"], brownout),
     "ripple": ("ripple.txt", ["v(xm)", "v(clk)", "v(vdd)", "v(xdut.vcm)", "v(xdut.cao)", "v(xdut.do)", "v(xdut.xlim.x)", "v(xdut.xlim.y)",
                               "v(xdut.va)"], ripple),
 }

@@ -12,7 +12,7 @@ echo "== crossings: header of $out"
   echo
   echo "Run on $(date -u +%Y-%m-%d) at commit $(git rev-parse --short HEAD)$(git diff --quiet || echo ' with uncommitted changes');"
   echo "schematic netlists with vt_ca extracted (headroom: all schematic); each block's shortest"
-  echo "bench at the four crossings of runs/crossings.toml,"
+  echo "bench at the four crossings of runs/crossings.toml and the ripple row at two of them,"
   echo "as \`signoff sim\` printed it, misses included."
   echo
   echo '```'
@@ -25,6 +25,12 @@ status=0
 echo "== crossings: seven benches at four corners"
 signoff sim runs/crossings.toml stab_ca stab_diff loopgain lim_ac testgain biasup psrr \
   --corner "$corners" --out build/crossings >"$log" 2>&1 || status=1
+cat "$log" >> "$out"
+
+# run the ripple row at the two supply-temperature crossings
+echo "== crossings: ripple at ss_cold_hv and ff_hot_lv"
+signoff sim runs/crossings.toml ripple --corner ss_cold_hv,ff_hot_lv \
+  --out build/crossings_ripple >"$log" 2>&1 || status=1
 cat "$log" >> "$out"
 
 # run headroom on the schematic: it reads the OTA devices by name

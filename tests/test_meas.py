@@ -388,3 +388,104 @@ def test_post_chatter_fails_on_missed_edges_and_short_runs():
         post.chatter(tab)
     with pytest.raises(MeasureError, match="cycles"):
         post.chatter(_chatter_table(n_cycles=8))
+
+
+# ---- brown-out ----------------------------------------------------------------------------------
+
+def _brownout_table(t_low, fire=True, regrow=0.1, step=200e-9, t_end=8e-3):
+    """Displacement whose envelope holds 1.4 um until a dip at 1 ms, falls linearly to 1.2 um at
+    t_low and then grows by regrow um until the run's end; VDD dips to 1.0 V from 1.001 to 1.052
+    ms; RST pulses high in the dip when fire is set."""
+    t = np.arange(0.0, t_end, step)
+    env = np.where(t < 1e-3, 1.4, 1.4 - 0.2 * (t - 1e-3) / (t_low - 1e-3))
+    env = np.where(t > t_low, 1.2 + regrow * (t - t_low) / (t_end - t_low), env)
+    x = env * np.sin(2 * np.pi * F0 * t)
+    vdd = np.interp(t, [0, 1e-3, 1.001e-3, 1.051e-3, 1.052e-3, t_end], [1.8, 1.8, 1.0, 1.0, 1.8, 1.8])
+    va = vdd - 0.07
+    rst = np.where((t > 1.01e-3) & (t < 3.0e-3), va, 0.0) if fire else np.zeros(t.size)
+    return {"time": t, "v(xm)": x, "v(vdd)": vdd, "v(xdut.rst)": rst, "v(xdut.va)": va}
+
+
+@pytest.mark.parametrize("t_low", [2.5e-3, 4.0e-3])
+def test_post_brownout_known_regrowth(t_low):
+    out = post.brownout(_brownout_table(t_low))
+    assert out["rst_fired"] == 1
+    assert out["vdd_min_v"] == pytest.approx(1.0, abs=1e-6)
+    assert out["t_regrow_ms"] == pytest.approx(1e3 * (t_low - 1.052e-3), abs=0.04)
+    assert out["x_low_um"] == pytest.approx(1.2, abs=0.005)
+    assert out["x_dip_um"] == pytest.approx(1.4, abs=0.005)
+    assert out["x_end_um"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_post_brownout_no_reset_and_no_regrowth():
+    out = post.brownout(_brownout_table(3e-3, fire=False))
+    assert out["rst_fired"] == 0
+    out = post.brownout(_brownout_table(3e-3, regrow=0.0))
+    assert out["t_regrow_ms"] == pytest.approx(8.0 - 1.052, abs=0.01)
+
+
+def test_post_brownout_held_oscillation_reads_zero():
+    tab = _brownout_table(3e-3)
+    t = tab["time"]
+    tab["v(xm)"] = 1.4 * np.sin(2 * np.pi * F0 * t) * (1 - 0.003 * (t > 1e-3))
+    out = post.brownout(tab)
+    assert out["t_regrow_ms"] == 0.0
+    assert out["x_low_um"] == pytest.approx(1.3958, abs=0.002)
+
+
+def test_post_brownout_without_a_dip_fails():
+    tab = _brownout_table(3e-3)
+    tab["v(vdd)"] = np.full(tab["time"].size, 1.8)
+    with pytest.raises(MeasureError, match="no dip"):
+        post.brownout(tab)
+
+
+def test_post_brownout_missing_column_fails(tmp_path, monkeypatch):
+    tab = _brownout_table(3e-3, step=1e-6)
+    write_table(tmp_path / "brownout.txt", ["v(xm)", "v(vdd)", "v(xdut.va)"],
+                [tab["time"], tab["v(xm)"], tab["v(vdd)"], tab["v(xdut.va)"]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["brownout"]) == 1
+
+
+# ---- supply step --------------------------------------------------------------------------------
+
+def _step_table(shift=0.3, tau=1e-3, step=200e-9, t_end=8e-3):
+    """VDD steps up at 1 ms and down at 4.5 ms; CAO - VCM's mean jumps by +shift and -shift at the
+    steps and decays with tau; I5 - VMF jumps by half as much, the other way; a sine of 0.4 V
+    rides on both."""
+    t = np.arange(0.0, t_end, step)
+    x = np.sin(2 * np.pi * F0 * t)
+    vdd = np.where((t > 1e-3) & (t < 4.5e-3), 1.98, 1.62)
+    off = np.zeros(t.size)
+    for ts, sgn in ((1e-3, 1.0), (4.5e-3, -1.0)):
+        m = t > ts
+        off[m] += sgn * shift * np.exp(-(t[m] - ts) / tau)
+    vcm = 0.5 * vdd
+    return {"time": t, "v(xm)": x, "v(vdd)": vdd, "v(xdut.cao)": vcm + off + 0.4 * x,
+            "v(xdut.vcm)": vcm, "v(xdut.xlim.i5)": 0.9 - 0.5 * off + 0.4 * x, "v(xdut.xlim.vmf)": np.full(t.size, 0.9)}
+
+
+@pytest.mark.parametrize("shift, tau", [(0.3, 1e-3), (0.2, 0.3e-3)])
+def test_post_supplystep_known_decay(shift, tau):
+    out = post.supplystep(_step_table(shift, tau))
+    assert out["steps"] == 2
+    # the first whole cycle after a step has decayed for about half a cycle on average
+    assert out["cao_shift_mv"] == pytest.approx(1e3 * shift * np.exp(-0.5 / F0 / tau), rel=0.05)
+    assert out["inv_shift_mv"] == pytest.approx(0.5 * out["cao_shift_mv"], rel=0.02)
+    # back within 50 mV of the level before the step; the second step starts from the first's
+    # remainder r, so its deviation (r - a) exp(-t / tau) - r reaches 50 mV later
+    for name, a in (("t_cao_ms", shift), ("t_inv_ms", 0.5 * shift)):
+        r = a * np.exp(-3.5e-3 / tau)
+        t1 = tau * np.log(a / 0.05)
+        t2 = tau * np.log((a - r) / (0.05 - r))
+        assert out[name] == pytest.approx(1e3 * max(t1, t2), abs=0.05)
+
+
+def test_post_supplystep_never_back_and_no_step():
+    out = post.supplystep(_step_table(0.3, 50e-3))
+    assert out["t_cao_ms"] == pytest.approx(3.5, abs=1e-3)
+    tab = _step_table()
+    tab["v(vdd)"] = np.full(tab["time"].size, 1.8)
+    with pytest.raises(MeasureError, match="does not step"):
+        post.supplystep(tab)
