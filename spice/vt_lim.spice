@@ -173,14 +173,31 @@ XDN   RDB  RD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 XDP   RDB  RD   VA  VA  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * snap: once RDB falls, RD goes to VA, one clean edge and no idle current; weak, XDD wins
 XDS   RD   RDB  VA  VA  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* second inverter drives the six switch gates (~10 fF)
+* second inverter drives the four switch gates of VMF and RL (~10 fF)
 XEN   RSTD RDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEP   RSTD RDB  VA  VA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* output stage: I5 and VMF tied to LO through RL, so the inverter rests at its own trip point
-* (input on output); pairs around their own middle node, as above, so no new junction on I5 or VMF
-* carries a bias and their gates on RSTD stay 0.4 V or more above both nodes once released
-XSI1  I5   RSTD QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSI2  RL   RSTD QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* soft release of I5 from VMF, RSTS: held low until RDB falls, then ~6 nA ramps it over CR at
+* ~0.9 mV/us, so I5's switches open over some hundred us. While they pass a few hundred MOhm, I5
+* settles on VMF, which holds the trip from the reset, and not on O5's value at one instant: with
+* the loop running (a brown-out) a hard release caught I5 up to half of O5's swing off the trip
+XES   RSTS RDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XEP: eight 0.5 x 10 um lvt in series on IB, W/L 1/160 of the diode's
+XEP1  EP1  IB   VA  VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XEP2  EP2  IB   EP1 VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XEP3  EP3  IB   EP2 VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XEP4  EP4  IB   EP3 VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XEP5  EP5  IB   EP4 VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XEP6  EP6  IB   EP5 VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XEP7  EP7  IB   EP6 VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XEP8  RSTS IB   EP7 VA  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* CR: two 20 x 20 um NMOS gates, ~7 pF above their threshold, where the switches turn off
+XCR   VSS  RSTS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output stage: I5 tied to VMF, and VMF to LO through RL, so the inverter rests at its own trip
+* point (input on output); pairs around their own middle node, as above, so no new junction on I5
+* or VMF carries a bias and their gates on RSTS and RSTD stay 0.4 V or more above both nodes once
+* released
+XSI1  I5   RSTS QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSI2  VMF  RSTS QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSM1  VMF  RSTD QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSM2  RL   RSTD QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RL: LO in reset, VCM once released, so the pairs never face LO's rail-to-rail swing.
