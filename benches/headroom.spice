@@ -6,7 +6,8 @@ VSUP vdd 0 {vdd}
 VROT rot 0 5
 XRES act sense rot xm vt_resonator x0=0
 XDUT vdd 0 sense act tone test clk viotick
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip
+.include $ROOT/benches/released.spice
 VTST tst 0 0
 RTST tst test 1k
 VTON ton 0 {0.47*vdd}

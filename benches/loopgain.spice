@@ -7,9 +7,8 @@ VROT rot 0 5
 VDRV drv 0 dc 0 ac 1
 XRES drv sense rot xm vt_resonator rmfix=34.6e6
 XDUT vdd 0 sense act tone test clk viotick
-* a first guess for VCM's slow filter node: without it the operating point can fall back to a
-* transient one that leaves VCM and the charge amplifier unsettled
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip
+.include $ROOT/benches/released.spice
 CREP act rot 0.3p
 VTST tst 0 0
 RTST tst test 1k

@@ -12,7 +12,8 @@ ERM drv drv0 nrm 0 1
 RRM nrm 0 34.6e6
 XRES drv sense rot xm vt_resonator rmfix=34.6e6
 XDUT vdd 0 sense act tone test clk viotick
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip
+.include $ROOT/benches/released.spice
 CREP act rot 0.3p
 VTST tst 0 0
 RTST tst test 1k

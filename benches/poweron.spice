@@ -25,11 +25,11 @@ stop when v(xm) > 0.01
 stop when v(xm) < -0.01
 tran 100n 6.01m 0 100n
 let tend = time[length(time)-1]
-meas tran trel when v(xdut.rstb)=0.5 rise=1
+meas tran trel when v(xdut.rstb)=0.5 rise=last
 let t_release_us = (trel - 10u)*1e6
 echo "t_release_us = $&t_release_us"
 * measure the limiter's output-stage release after RSTB (its own delay)
-meas tran trstd when v(xdut.xlim.rstd)=0.5 rise=1
+meas tran trstd when v(xdut.xlim.rstd)=0.5 rise=last
 let t_lim_delay_us = (trstd - trel)*1e6
 echo "t_lim_delay_us = $&t_lim_delay_us"
 * report the run's end when 10 nm is never reached: a failing figure, not a skip

@@ -9,7 +9,8 @@ VROT rot 0 5
 VDRV drv 0 0
 XRES drv sense rot xm vt_resonator rmfix=34.6e6
 XDUT vdd 0 sense act tone test clk viotick
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip
+.include $ROOT/benches/released.spice
 CREP act rot 0.3p
 VTST tst 0 0
 RTST tst test 1k

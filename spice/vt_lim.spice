@@ -89,19 +89,13 @@ XM5X  O5   D5  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 XR5   O5   D5  VSS sky130_fd_pr__res_high_po w=0.35 l=590
 * R5 ~0.6 MOhm (590 um of res_high_po at w = 0.35 um): the +-0.6 V swing above
 * ---- output: O5 -> CC5 (0.13 pF, ~4x the inverters' input) -> I5.  LO's rest level is fed back to
-* I5 through two pseudo-resistors with a quiet node VMF (0.5 pF) between them: neither bridges
+* I5 through two pseudo-resistors with a quiet node VMF (0.5 pF to VSS) between them: neither bridges
 * the inverter, so their gate capacitance is not Miller-multiplied onto I5.  At rest LO = VMF = I5:
 * the inverter sits at its trip point.  In operation VMF holds LO's mean, ~VDD/2.
 XCC5  O5   I5  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* re-centring on a supply step: O5 holds, but the trip moves 0.48 of VDD (tt, ss_cold, ff_hot). CT5,
-* like CC5, moves I5 by about half of a step within VA's 3 us; on VA, not VDD, to keep the 1 MHz
-* ripple off I5. It halves I5's swing to about +-0.2 V
-XCT5  I5   VA  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XPF1  LO   LO  NPF NPF sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPF2  VMF  VMF NPF NPF sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VMF's 0.5 pF split to VSS and VA, like I5's: it follows a step with I5, not after it
-XCVM  VMF  VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCVN  VMF  VA  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCVM  VMF  VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 XPG1  VMF  VMF NPG NPG sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPG2  I5   I5  NPG NPG sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * LO inverter: lvt PMOS 1.2/1 sources vt_degain's ~1.5 uA with ~20 mV drop; NMOS 0.42/1 only
