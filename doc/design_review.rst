@@ -3,7 +3,8 @@ Viotick design review
 
 This table holds every finding of Viotick's design reviews: the review of the plan (DR1 to
 DR11), the second review of the plan (R2-1 and R2-2), the review of the first circuit (R3-1
-to R3-15), and what the third stage's own runs found (N1 and N2). For each you find the failing case, its severity, the fix or the reason for none, the
+to R3-15), what the third stage's own runs found (N1 and N2), and the review of the first release
+candidate with its plan change (R4-1 to R4-10). For each you find the failing case, its severity, the fix or the reason for none, the
 test or run that shows it closed with its result, and its state. The sign-off run is
 ``signoff run signoff/viotick.toml`` (the README names its date and commit). The review run is
 ``make review``, each step recorded in runs/review-STEP.md (runs/review-results.md holds the first
@@ -30,7 +31,10 @@ unless the row says schematic.
      - release at zero displacement with full velocity (benches/resonator.spice)
      - envelope bench, CAO's extremes in the 2.0 um release: CAO - VCM within -0.566 to
        +0.565 V at the five corners (sign-off run)
-     - open: the displacement release beside it is not built (signoff/pending)
+     - closed: the displacement release is built beside it (release_x review bench, scratch
+       runs on the circuit of commit 6561dfc at tt, ss_cold and ff_hot): CAO - VCM reaches -0.37
+       to +0.90 V, is back within +-0.55 V after 1.5 to 5.6 ms, and the envelope then shrinks
+       60 to 113 nm over 100 cycles, against 77 to 125 nm after the velocity release
    * - DR2
      - The differentiator is unstable with poles at 100 f0, or lags 1.2 to 5 deg at f0 when
        placed for stability
@@ -264,3 +268,77 @@ unless the row says schematic.
      - CI's clean-clone run of commit 1f4ad03 (README, Sign-off): 1175 s, 882 s of it the
        benches, against 25 minutes
      - closed
+   * - R4-1
+     - The power-on reset does not look at the supply's level: on 1 ms and slower ramps RSTB
+       rose with VDD at 1.12 to 1.37 V, CAO sat 0.41 V above VCM when VDD arrived, and 10 nm came
+       9.3 ms after the ramp
+     - high
+     - vt_por: RST holds until VDD passes V_REL and has stopped rising, and fires again below
+       V_REL less 81 to 104 mV
+     - poweron_slow, a 10 ms ramp, rows power_on_slow and power_on_level at every corner in CI
+       (the README gives the sign-off run's figures); on the first circuit the same bench read
+       a release at 1.06 V, 4.1 ms before the ramp's end, and no growth within 6 ms (scratch run)
+     - closed
+   * - R4-2
+     - Drawing the core doubled its supply transfer: ripple 42.3 to 61.2 ns, met at two corners
+     - high
+     - PG from IB through a pseudo-resistor, 1.9 pF on PG, the reset inverter on VQ, INN shielded,
+       the tail source at 15/6 (design notes, attempts 4 to 6)
+     - ripple row at every corner in CI, vt_ca extracted (README); psrr at 0.1 to 10 MHz
+       (runs/review-blocks.md)
+     - closed for the row; DO's 0.1 MHz transfer over the budget is listed (signoff/pending)
+   * - R4-3
+     - The chain's noise makes LO and ACT chatter
+     - high
+     - the next stage of work (the quiet chain)
+     - noise and chatter benches at every corner in CI
+     - open (signoff/pending, lo-act-chatter)
+   * - R4-4
+     - One power-on seed in seven misses 5 ms: the output inverter is reset to VCM
+     - high
+     - the inverter is reset to its own trip point, its reset released after the chain's
+       (RSTD), and I5 released from VMF on a slow ramp (RSTS)
+     - power_on_mismatch, 30 samples at tt in CI; at ss_cold, 30 samples of the circuit of
+       commit a267718 (scratch run): 1.87 to 2.52 ms
+     - closed
+   * - R4-5
+     - Committed plots name a run folder under /tmp, and the README's figures come from an
+       earlier commit than its closing run
+     - low
+     - plot titles name the bench and the commit (meas/plots.py, COMMIT); figures from the
+       closing run
+     - tests/test_plots.py (titles hold no folder path); README and datasheet
+     - closed
+   * - R4-6
+     - Limiter hysteresis against chatter would stop the start from rest
+     - high
+     - no hysteresis
+     - power_on rows in CI (the start from 1 nm)
+     - closed
+   * - R4-7
+     - A Vth and resistor detector cannot hold V_REL in 1.45 to 1.55 V
+     - high
+     - V_REL from a PNP's Vbe against the PNPs' own delta-Vbe (design notes: the beta
+       multiplier's current spread too far under mismatch)
+     - review run vrel (runs/review-vrel.md): 1.488 to 1.509 V at five corners, 1.4925 to
+       1.5157 V over 30 seeds at tt (runs/review-vrel_mc.md), schematic; power_on_level in CI
+     - closed
+   * - R4-8
+     - A release inside the window still leaves the rest of the ramp
+     - high
+     - the release waits until VDD has stopped rising
+     - poweron_slow prints CAO - VCM and I5 - VMF at the release and at the ramp's end (README)
+     - closed for the ramp; CAO's and I5's re-centring after a supply step while running is
+       listed (signoff/pending)
+   * - R4-9
+     - A differentiator roll-off's lag cannot be cancelled by the fixed fraction a
+     - medium
+     - taken up in the next stage of work with the noise budget
+     - loopgain with mismatch at every corner in CI
+     - open (the next stage)
+   * - R4-10
+     - The ripple budget used a slope no corner reaches
+     - medium
+     - DO at most 6 mV/V at every ripple frequency, CAO at most 0.25 mV/V
+     - psrr at five corners (runs/review-blocks.md); the review row supply_transfer is 6 mV/V
+     - closed at 0.3 to 10 MHz; 0.1 MHz listed (signoff/pending)

@@ -43,8 +43,10 @@ netlist. The other blocks are transistor schematics with estimated wire loads.
    |  limiter, 4 differential stages    |---> CLK (glitch filter on its own rail) -> rtl/vt_selftest.sv
    +------------------------------------+
    vt_rail: VDD -> 3.6 kOhm -> VA, 820 pF to VSS; VA feeds vt_bias, vt_ca, vt_diff, vt_lim's stages
-   vt_bias: beta multiplier with start-up and power-on reset (RST, RSTB), 1 uA sinks to each
-   block's IB, VCM = VA/2 through two RC poles
+   vt_bias: beta multiplier with start-up, 1 uA sinks to each block's IB, VCM = VA/2 through
+   two RC poles
+   vt_por: power-on reset (RST, RSTB) on VDD's level, a PNP's Vbe against delta-Vbe, released
+   once VDD has stopped rising
 ```
 
 The loop closes in phase: +90 deg in the charge amplifier, -90 deg in the differentiator, and
@@ -63,13 +65,20 @@ source, NMOS second stages, bias lines decoupled to their own rail, and VCM filt
 architecture's section 5 explains the technique. doc/design-notes.md records where the design
 departs from the plan.
 
-**Power-on.** vt_bias holds RST high for about 145 us after the supply comes up (134 to 150 us at the
-five corners in the review run power_on, runs/review-poweron_logs.md, vt_ca extracted), while the bias
-and VCM settle. During that time the charge amplifier's INN is tied to CAO, every AC-coupled node
-of the differentiator and of the limiter's gain stages is tied to its pseudo-resistor's far end,
-and the limiter's output inverter is tied to VCM, near its trip point. Each tie is a small lvt
-switch that adds nothing to the small-signal path once released. From an unpowered chip
-the oscillation grows within a few milliseconds (Results).
+**Power-on.** vt_por holds RST high until VDD has passed its release level V_REL and has
+stopped rising. V_REL is a bandgap level divided from VDD, a PNP's Vbe against the PNPs' own
+delta-Vbe: 1.488 to 1.509 V at the five corners and 1.4925 to 1.5157 V over 30 seeds at tt
+(review run vrel, schematic). A second divider, filtered by about 0.34 ms, tells whether VDD still
+rises. After a 10 us ramp the reset releases 1.1 to 1.5 ms after the ramp, and after a 10 ms ramp
+0.17 to 1.0 ms after the ramp's end, with VDD at its final value. RST fires again when VDD falls
+below 1.400 to 1.422 V (81 to 104 mV of hysteresis), so a brown-out to 1.0 V for 50 us resets the
+part, while 100 mV of ripple at 1.62 V does not. While RST is high the charge amplifier's INN is
+tied to CAO, every AC-coupled node of the differentiator and of the limiter's gain stages is tied
+to its pseudo-resistor's far end, and the limiter's output inverter rests on its own trip point
+(input tied to output). The output stage is released some 35 to 100 us after the chain and its
+input on a slow ramp, so that it starts from its trip point whatever the chain's release left on
+O5. vt_por draws 0.49 to 0.86 uA. From an unpowered chip the oscillation grows within about
+2.5 ms of the ramp's end (Results).
 
 ## Results
 
@@ -158,7 +167,7 @@ bench stops when the displacement first reaches 0.45 um.
 
 ![vt_ca layout](doc/img/vt_ca_layout.png)
 
-vt_ca is 147.2 x 135.9 um (19,988 um2). layout/vt_ca.tcl places the kit's device generators in two
+vt_ca is 149.1 x 151.6 um (22,604 um2). layout/vt_ca.tcl places the kit's device generators in two
 columns around a channel of vertical lines: the wide devices on the left, with CF and CT above
 them as four 5 x 5 um MIM units each in one common-centroid array inside a ring of dummy units;
 the small devices on the right. The OTA's input pair is one 10-finger device in A B B A order with
@@ -226,6 +235,11 @@ waveform table and `python3 -m meas.post BENCH` prints the figures.
 | testmode | release at 1.5 um with the twin, TEST high in cycles 10 to 20, with a 0.1 V tone at f0 on VCM's level, then 40 cycles | cycles_back (cycles after TEST falls until every period is within 30 ppm of the twin's), cao_step_mv (meas.post) |
 | biasup | vt_bias alone on a 10 us and on a 1 ms supply ramp from 0 V, 2 ms, PMOS diode loads | ib_fast_ua, ib_slow_ua (final current, 1 ms after the slow ramp), t_fast_from_ramp_end_us, t_slow_from_ramp_end_us, t_us (the worse) |
 | poweron | VDD ramped from 0 in 10 us, resonator at 1 nm, until 10 nm or 6 ms; no operating point is solved | t_release_us (RSTB's release after the ramp), grew (1 when 10 nm was reached), t_grow_ms (from the ramp's end to 10 nm; 6 when never reached) |
+| poweron_slow | VDD ramped from 0 in 10 ms, resonator at 1 nm, until 10 nm or 6 ms after the ramp | vrel_v (VDD where vt_por's level detector trips), vdd_release_v and t_release_ms (RSTB's release against the ramp's end), caovcm_rel_mv, inv_off_rel_mv, caovcm_end_mv, inv_off_end_mv (CAO - VCM and I5 - VMF at the release and at the ramp's end), grew, t_grow_ms (from the ramp's end) |
+| vrel (review) | vt_rail, vt_bias and vt_por alone: slow ramps up and down, 10 us and 10 ms ramps, a brown-out, the ripple square and a dead bias | vrel_rise_v, vrel_fall_v, hyst_mv, t_release_fast_us, t_release_slow_us, bo_fired, ripple_fired, dead_released, the detector's current |
+| brownout (review) | running from 1.4 um, VDD falls to 1.0 V for 50 us with 1 us edges and returns; 8 ms | rst_fired, vdd_min_v, x_dip_um, x_low_um, x_end_um, t_regrow_ms (from the dip's end to the envelope's lowest cycle; 0 when it never fell 10 nm) (meas.post) |
+| supplystep (review) | running from 1.4 um, VDD steps 1.62 -> 1.98 -> 1.62 V with 10 us edges | cao_shift_mv, t_cao_ms, inv_shift_mv, t_inv_ms (each cycle mean's shift after a step and the time until it is back within 50 mV) (meas.post) |
+| release_x (review) | released at 2.0 um with zero velocity, 12 ms, then at zero displacement with full velocity | caovcm_min_v, caovcm_max_v, t_linear_us (CAO back within +-0.55 V of VCM), dx_100_nm (envelope change over the 100 cycles after), dx_2um_nm (the velocity release's) (meas.post) |
 | ripple | releases at 1.0 and 2.0 um (20 cycles each) fit the corner's own x_ss; released there, 10 cycles clean, then 50 cycles with a 100 mV p-p 1 MHz square (5 ns edges) on VDD through 1 Ohm | dper_pp_ns (p-p of the rising-CLK periods under the square), dper_floor_ns (clean), and each node's p-p residual about its cycle's 7-harmonic fit, rippled and clean: rip_va_uv, rip_vcm_uv, rip_cao_uv, rip_do_uv, rip_lim_uv (meas.post) |
 | loopgain | .ac at f0, the loop cut at ACT: the bench drives the resonator (Rm 34.6 MOhm) and the follower drives a replica electrode | gain_db, phase_err_deg, and each block's gain and phase at f0 (ca_, dif_, lim_, act_) |
 | psrr | .ac with 1 V on VDD through 1 Ohm, the loop cut as in loopgain | va_v, va_drop_mv, and at 1 and 10 MHz the transfer to VA (V/V), VCM, CAO - VCM, DO - VCM and the limiter's X - Y (mV/V) |
@@ -269,8 +283,8 @@ command's last line is its verdict:
 - **SIGNOFF FAIL**: something that failed is not on the pending list.
 
 signoff/pending lists every row not met yet, with its best figure and reason, and the review
-runs' listed misses. Every part of the specification is built; the design review's displacement
-release beside the velocity release (DR1) is not, and it is listed.
+runs' listed misses. Every part of the specification is built, and so is the design review's
+displacement release beside the velocity release (DR1, review bench release_x).
 
 `make check` signs off two configurations. signoff/viotick.toml holds the locked rows, the
 project's own rows (the loop's gain and phase in 30 mismatch samples at every corner, the start
@@ -321,7 +335,8 @@ The clean-clone CI run's own times are in its log (`== CI time`).
 
 | path | what |
 |---|---|
-| spice/vt_rail.spice, vt_bias.spice, vt_ca.spice, vt_diff.spice, vt_lim.spice, vt_degain.spice, vt_buf.spice | the leaf blocks |
+| spice/vt_rail.spice, vt_bias.spice, vt_por.spice, vt_ca.spice, vt_diff.spice, vt_lim.spice, vt_degain.spice, vt_buf.spice | the leaf blocks |
+| benches/released.spice | the released, running chip's first guesses, included by the .ac and .noise benches |
 | layout/vt_ca.tcl, layout/build.sh, layout/png.py | vt_ca's Magic script, its build (build/gds/vt_ca.gds, never committed), and the layout picture |
 | spice/viotick.spice | the top level, with estimated wire loads |
 | benches/resonator.spice | the bench resonator and its twin, for the frequency reference |

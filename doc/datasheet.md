@@ -21,8 +21,9 @@ of CAO on its + input, so the chain holds its 360 degrees without trim. The limi
 the signal, the divider vt_degain scales it to 0.41 of VDD, and the follower vt_buf drives ACT.
 The swing follows from ACT's square and the resonator's Q, not from the chain's gain. The
 charge amplifier, the differentiator, the bias and the limiter's gain stages run from VA, an RC
-filtered copy of VDD (vt_rail). vt_bias holds a power-on reset for 134 to 150 us after the supply
-comes up (review run power_on at the five corners, extracted), so the part starts from a supply ramp.
+filtered copy of VDD (vt_rail). vt_por holds the part in reset until VDD has passed its release
+level, 1.49 to 1.52 V over the corners and 30 seeds (review run vrel, schematic), and has stopped
+rising; it fires again below 1.40 to 1.42 V, so a brown-out resets the part (see Power-on).
 
 CLK leaves the loop through a glitch filter: an RC of about 1 us into a Schmitt trigger. The
 limiter can toggle more than once at a crossing under its own input noise, and the filter passes
@@ -111,6 +112,22 @@ The flow uses the kit's sky130_fd_sc_hd libraries at ss, 100 C, 1.60 V and ff, -
 the kit has no fast library at 1.98 V. The worst setup path is the 1 % bound on the
 asynchronous window and reset inputs; register to register the slack is about 30 us.
 
+## Power-on
+
+You need no reset pin. vt_por watches VDD itself: RST stays high while VDD is below its release
+level V_REL and while VDD still rises, so the chip starts from its settled levels after ramps of
+10 us to 10 ms and longer. A second, filtered divider tells whether VDD still rises; a supply
+that rises slower than about 25 ms to 1.98 V is released about 1.2 ms after it passes V_REL.
+
+| quantity | min | typical | max | bench, netlist |
+|---|---|---|---|---|
+| release level V_REL, slow ramp | 1.488 V | 1.502 V | 1.509 V | vrel, schematic (review run) |
+| V_REL, 30 seeds at tt | 1.4925 V | | 1.5157 V | vrel, schematic (review run) |
+| re-fire level | 1.400 V | 1.409 V | 1.422 V | vrel, schematic (review run) |
+| release after a 10 us ramp | 1.11 ms | 1.31 ms | 1.51 ms | vrel, schematic (review run) |
+| release after the end of a 10 ms ramp | 0.17 ms | 0.32 ms | 1.00 ms | vrel, schematic (review run) |
+| vt_por's current | 0.49 uA | 0.66 uA | 0.86 uA | vrel, schematic (review run) |
+
 ## Using TEST mode
 
 Drive TEST high to open the loop. SENSE is parked at VCM, and TONE reaches the charge amplifier's
@@ -134,7 +151,7 @@ error of 1/(f0 T): about 30 ppm at 1 s.
 
 ## Layout
 
-The charge amplifier vt_ca is drawn (layout/vt_ca.tcl), 147.2 x 135.9 um (19,988 um2). Its input
+The charge amplifier vt_ca is drawn (layout/vt_ca.tcl), 149.1 x 151.6 um (22,604 um2). Its input
 pair is common-centroid with dummies, its mirror is interdigitated, and CF and CT are four 5 x 5 um
 MIM units each in one common-centroid array inside a dummy ring. The other blocks are schematics.
 The analog rail's decoupling, about 820 pF of stacked MOS and MIM, is the largest area of the IP
@@ -177,10 +194,11 @@ These rows are open. Each stays in signoff/pending with its best figure until it
 
 | item | best figure | what is being done |
 |---|---|---|
-| period deviation under the supply ripple (<= 50 ns), and its stretch (<= 20 ns) | 42.3 to 61.2 ns over the corners; met at ss_cold and ss_hot | three recorded attempts; the drawn charge amplifier couples the rail into its input stage, and its layout and a cascoded tail are next |
-| LO and ACT toggle more than once at a crossing under noise | CLK is clean; LO rises 10 to 66 extra times in 17 or 18 cycles | a quieter first-stage mirror in vt_ca |
-| start from a supply ramp with mismatch | 9 of 60 samples at tt and ss_cold over 5 ms (review run, before CLK's filter) | the output inverter's reset level |
-| 1 MHz supply transfer at the crossings of the ranges | DO 7.5 to 10.9 mV/V against 7 | with the ripple row |
+| period deviation under the supply ripple (<= 50 ns), and its stretch (<= 20 ns) | met at tt, ss_cold, ss_hot and ff_cold (18.7 to 26.1 ns); ff_hot 862 ns (scratch run) | the limiter's output stage at ff_hot after this stage's reset changes |
+| LO and ACT toggle more than once at a crossing under noise | CLK is clean; LO rises more than once a cycle at every corner | the quiet chain, the next stage of work |
+| recovery after a brown-out | back within 1.9 ms at tt; at ff_hot no regrowth within 7 ms (review bench brownout, scratch runs) | with the ff_hot output stage |
+| re-centring of CAO and of the output inverter after a supply step | CAO's mean 276 mV off VCM, back over 4 to 6 ms (supplystep, scratch run at tt) | a filtered DC path from CAO to INN |
+| supply transfer to DO at 0.1 MHz (budget 6 mV/V) | 11.5 to 17.7 mV/V; 2.3 to 3.5 at 0.3 MHz (psrr, review run) | VCM's filter or the rail's R C |
 
 The specification's period jitter has no limit; the estimate above is large, and it comes from
 the same noise as LO's bursts.

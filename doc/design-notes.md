@@ -95,6 +95,47 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
 - **The TEST switches on INN's and CT's paths are lvt** (vt_ca). With VCM at the window's centre,
   regular-Vt switches at ss_cold had both devices nearly off at 0.79 V on a 1.58 V rail.
 
+- **The power-on reset is a block of its own, vt_por, and its level is a Vbe against the PNPs'
+  own delta-Vbe** (R4-1, R4-7). The plan takes the PTAT term from the beta multiplier's current.
+  In a 12-seed scratch check, Vbe plus a copy of M1's current times a res_high_po resistor spread
+  V_REL by about 35 mV (sigma): copies of M1 spread about 5 %, and the core's own M1 to M2
+  mismatch alone is 2.4 %. That is twice the window's half-width. vt_por divides VDD into a node
+  P and hangs two PNP branches from it, R1 into one sky130_fd_pr__pnp_05v5_W3p40L3p40 and R1 + R3
+  into eight. They balance when P is a bandgap voltage, so V_REL = (1 + RT/RSH)(Vbe + I R1) +
+  RT I, with every resistor of one res_high_po width, and the PNPs' mismatch is about 0.2 %. The
+  comparator's loads have 4 MOhm source resistors, which cut their offset share by four. vt_bias
+  keeps an output for vt_por, IBPOR (about 75 nA), which only feeds the pull-ups of vt_por's
+  output stages: a dead or starting bias leaves RST high. RST and RSTB are driven from VA, since
+  RSTB reaches the gates of off switches on the limiter's high-impedance nodes. The detector
+  draws 0.49 to 0.86 uA. It holds about 44 MOhm of res_high_po and 60 pF of NMOS gate, and it is
+  not drawn yet.
+- **The ramp's end is seen by a detector of VDD still rising, not by a counted delay** (R4-8).
+  A fixed R C long enough for a 10 ms ramp at ff (about 2.7 ms from the crossing) would run past
+  2.5 ms at ss, since an R C product spreads about 1.3 to 1 over the corners, and the fast ramp's
+  start would then miss 5 ms. A second divider has two taps 1.2 % apart, and the upper one
+  reaches a comparator through about 0.34 ms of R C: the reset holds while the filtered tap lags
+  the lower one. The filtered node is held at 0 V while the level is low, so every release,
+  after a brown-out too, waits about 1 ms. A latch on VA lets only the level re-assert RST once
+  released. A supply that rises slower than about 25 ms to 1.98 V is not seen as rising; the
+  release then comes about 1.2 ms after the level is passed, while VDD still rises.
+- **poweron_slow reads V_REL where the level detector trips,** not where RSTB rises: RSTB rises
+  only once the ramp has ended, with VDD at its final value.
+- **The limiter's output stage is released after its gain chain, in two steps** (R4-4). While
+  RST is high, I5 is tied to VMF and VMF to LO through RL, so the output inverter rests on its own
+  trip point, as the plan asks. The chain's own release then moves O5 by up to about 0.1 V within
+  2 us (at ss_cold a held DO offset of -7.4 mV railed stage 5), so VMF and RL are released by
+  RSTD, RSTB delayed 34 to 102 us by a 25 nA copy of the limiter's bias into 2 pF. I5 is then
+  released from VMF by RSTS, a ramp of about 0.9 mV/us (6 nA into 7 pF of NMOS gate), so I5's
+  switches pass a few hundred MOhm for some hundred microseconds and I5 settles on VMF, the trip,
+  whatever O5 does. A hard release at RSTD was enough from a ramp, where O5 is quiet, but not after
+  a brown-out (below). RSTS's ramp costs about 0.3 ms of the start at tt.
+- **vt_ca's current-source gate line PG comes from IB through a pseudo-resistor** (R4-2). The
+  plan filters each OTA's PG through a resistor; 0.9 MOhm passed the bias sink's ripple on IB
+  into PG. Two 1 x 1 um PMOS back to back, in wells on their middle node, give at least 90 GOhm
+  at every corner, and 1.9 pF of MIM holds PG to the rail. A switch shorts the pair while RST is
+  high, so PG starts at IB. At release PG lands about 0.8 mV off IB (the switch's charge), about
+  3 % of the current, and that error decays over 0.2 to 2 s.
+
 ## Design failures
 
 - **Long, narrow start-up PMOS fails the model's checks at ss** (vt_bias). A 0.42 x 20 um
@@ -235,7 +276,7 @@ project's benches, before the sign-off run that the README names).
   around their own middle node, like X's and Y's. Their gates on RSTB stay 0.4 V or more above
   both nodes in operation. LO's duty is then 0.496 to 0.504 and the limiter's delays 9 to 74 ns
   over the five corners (scratch runs).
-- **Still open: the power-on start is slow in some mismatch samples.** The review run
+- **The power-on start was slow in some mismatch samples** (closed in the fourth stage). The review run
   (runs/review-poweron_logs.md) reaches 10 nm 0.74 to 4.07 ms after the ramp at the five
   corners, but 4 of 30 samples at tt and 5 of 30 at ss_cold take longer than 5 ms, and five do
   not reach 10 nm within 6 ms. Cause: the reset ties I5 to VCM, 30 to 50 mV below the output
@@ -316,6 +357,89 @@ extracted) unless they name the sign-off run in the README.
   Fix: the limiter's half swing is floored at 0.1 V.
 - **The twin's own error at 100 ns** is the trapezoidal rule's warp and cancels in err_ppm (the
   departure above); tests/test_resonator.py now holds the twin to the warp's closed form.
+
+### Fourth stage: the release
+
+Figures name their run: scratch runs are `signoff sim` of the project's benches at one corner
+with vt_ca extracted, before the sign-off run that the README names.
+
+- **The drawn core doubled the charge amplifier's supply transfer** (R4-2), and the ripple row
+  missed at tt, ff_cold and ff_hot after three recorded attempts. The extracted netlist's
+  capacitors, read node by node, and scratch .ac runs of the chip with groups of them deleted
+  named the paths:
+  - PG, the current sources' gate line, strayed 2.95 mV/V from VA at 1 MHz (about 5 % of VA's
+    ripple), through its 16.7 fF of band line and trunk to VSS and through the bias sink's
+    ripple on IB coming through its 0.9 MOhm. PG enters through the tail and the second stage.
+  - INN's small capacitances to nodes that follow VA (RSB, the reset inverter's output, 0.24 fF;
+    IB, VA and PG about 0.05 to 0.08 fF each) cost about 0.2 to 0.3 mV/V of CAO per fF.
+  - TAIL's own capacitances hardly matter: deleting them moved CAO from 0.43 to 0.41 mV/V. Its
+    11 fF to VSS is the pair's well junction to the quiet reference.
+  - At ss_cold the tail source's output conductance passed VA's ripple into TAIL, with only
+    about 0.25 V across it.
+
+  Each attempt's figures (ripple bench, dper_pp_ns, scratch runs; psrr at 1 MHz):
+
+  | attempt | change | CAO, DO at 1 MHz (tt) | ripple |
+  |---|---|---|---|
+  | before | the drawn core of commit 1f4ad03 | 0.43, 9.3 mV/V | 42.3 to 61.2 ns (sign-off run) |
+  | 4 | reset inverter on VQ; PG from IB through a pseudo-resistor; PG's line between VDD's and IB's | 0.168, 4.10 mV/V | tt 38.9, ff_cold 32.3, ff_hot 25.4 ns |
+  | 5 | CPG 1.9 pF; a metal-4 shield on VSS under INN's crossing; S3 beside S1 | 0.090 to 0.105 mV/V, 0.247 at ss_cold | tt 44.1, ss_cold 45.0, ss_hot 22.3, ff_cold 20.2, ff_hot 17.4 ns |
+  | 6 | the tail source at W/L 15/6 (two 7.5 um fingers) | 0.043 to 0.085 mV/V at the five corners | tt 33.1, ss_cold 25.2, ss_hot 20.6, ff_cold 17.5, ff_hot 16.2 ns |
+
+  Attempt 5 lowered DO's ripple (765 to 523 uV p-p at tt) and yet the row rose at tt: most of
+  what remains is added after DO, in the limiter's CLK path (DO's own crossings vary only 5.5 to
+  9.5 ns p-p). With the limiter's reset of this stage the row reads 20.3 to 24.7 ns in scratch
+  runs at tt, ss_cold and ff_cold; the sign-off run's figures are in the README. vt_ca grew from
+  147.2 x 135.9 um to 149.1 x 151.6 um. DO's transfer at 0.1 MHz, 11.7 to 17.9 mV/V, is still
+  over the budget's 6: the rail's pole is near 54 kHz, so VA carries about 0.47 V/V there, and
+  VCM's 2.2 to 3.0 mV/V returns through the charge amplifier's noise gain of about 1.8. An ideal
+  vt_ca reads 13.7 mV/V at tt there, so the cure lies in VCM's filter or the rail; it is listed
+  in signoff/pending.
+- **The reset released with VDD at 1.06 V on a 10 ms ramp** (R4-1). The first circuit's
+  poweron_slow at tt: RSTB rose 4.1 ms before the ramp's end, and at the ramp's end CAO sat 357 mV
+  above VCM and I5 485 mV below VMF; the displacement did not reach 10 nm within 6 ms. Fix:
+  vt_por (above). Its first cuts failed in these ways, each mended before the block landed:
+  a reference from the beta multiplier's current spread too far under mismatch; regular PMOS
+  comparator loads starved below about 1.2 V and let the level output rise at 1.05 V; IB as the
+  comparator's tail glitched the level output at about 0.89 V while IB turned on and lost the
+  brown-out, because IB collapses at 1.0 V (the tails now come from a diode at the foot of the
+  rise detector's divider, a bias from VDD alone); the slow node, barely moved after a brown-out,
+  re-released after 8 us (it is now held at 0 V while the level is low); and discharging the
+  slow node through its resistor loaded the level divider, moved V_REL to 1.74 V and oscillated
+  (the rise detector has its own divider and a transmission gate).
+- **The reset to the inverter's own trip point did not start every seed at ss_cold** (R4-4). It
+  took tt to 30 of 30 samples within 5 ms, but at ss_cold six of the first nine samples did not
+  grow. Cause: the chain's own release moves O5 by about 0.1 V within 2 us, after I5 was already
+  released at the trip; the pseudo-resistors barely move at -40 C. Fix: the output stage's
+  release waits for RSTD (above).
+- **After a brown-out the output stage's release caught I5 at one phase of O5's swing.** With the
+  resonator still swinging 1.3 um when the reset released, O5 swung its full +-0.48 V and RSTD
+  tied I5's charge at whatever O5 was at that instant: I5 then swung 0.93 to 1.37 V about a
+  0.92 V trip, LO stayed low, and the envelope decayed on as if undriven (brown-out bench, tt).
+  A slow ramp on all the output stage's switches did not help either: RL's PMOS link to LO conducts
+  only while LO is high, so during the ramp it pulled VMF and I5 up. Fix: VMF and RL still switch
+  at RSTD, and only I5's pair, now between I5 and VMF, opens on the slow ramp RSTS.
+- **Tracking capacitors on I5 stopped CLK at ff_hot.** After a supply step the output inverter's
+  trip point moves by 0.48 of VDD's step while O5, and so I5 through CC5, holds (R4-8). A clamp
+  from I5 to VMF cannot help, since I5's own swing (+-0.38 V in lim_tran) is larger than the
+  offset to correct. A MIM capacitor like CC5 from I5 to VA, with half of VMF's capacitance to VA,
+  moved both by about half of a step (a 1.62 to 1.98 V step left I5 25 mV from the trip, against
+  119 mV without them, scratch run at tt), but it halved I5's swing to about +-0.2 V. At ff_hot
+  that no longer turned the lvt PMOS of the LO and CLK inverters off: LO swung only 0.17 to
+  1.87 V on 1.98 V, CLK peaked at 1.41 V and rose 12 times in 18 cycles (chatter), and the ripple
+  bench counted 18 CLK edges in 50 cycles (sign-off run of commit 4e6898e). Fix: the capacitors
+  are gone; without them LO swings 0.08 to 1.94 V and CLK reaches 1.84 V at ff_hot (scratch run).
+  The inverter's re-centring after a supply step is listed in signoff/pending with CAO's.
+- **A transient operating point leaves the chip in reset.** vt_por's latch can sit either way at
+  DC, and where ngspice's operating point falls back to its transient one the ramp starts the
+  reset, which has not released when the .ac or .noise begins: the noise bench read 0.55 mV of
+  noise at ss_cold with the limiter's gain at 3e-5, and three loopgain samples at ss_cold read
+  -138 dB (sign-off run of commit 4e6898e). Fix: the benches that solve an operating point for
+  .ac or .noise (loopgain, noise, psrr, headroom) nodeset RST low and RSTB high, as they already
+  did VCM.
+- **The displacement-release deck stopped at its first step** (DR1). KLU failed with 1330 V held
+  across Cm through the operating point. Fix: the release_x deck runs without KLU, and its
+  displacement run lasts 12 ms, since CAO takes 1.5 to 5.6 ms to return to its window.
 
 ### The model (model/viotick.va)
 
