@@ -82,6 +82,30 @@ O5. vt_por draws 0.49 to 0.86 uA. From an unpowered chip the oscillation grows w
 
 ## Results
 
+**This stage's circuit.** The table further below is still the sign-off run of commit 1f4ad03,
+before vt_por, the redrawn vt_ca and the limiter's new reset. The clean-clone CI run of commit
+a267718 (2026-12-23, transistors with vt_ca extracted; its last benches and faults had not
+finished when these lines were written) reads:
+
+| row (limit) | tt | worst corner | met |
+|---|---|---|---|
+| loop gain (>= 20 dB) | 45.6 dB | 40.4 dB (ss_cold) | yes |
+| loop phase (within +-3 deg) | +0.28 deg | -1.49 deg (ss_cold), +2.22 deg (ff_hot) | yes |
+| loop gain and phase, 30 samples a corner | | ss_cold sample 29 fell back to a transient operating point (-139 dB); the other samples 37 dB or more | no (signoff/pending) |
+| frequency error (within +-30 ppm) | +2.8 ppm | -4.7 ppm (ss_cold), +10.0 ppm (ff_cold) | yes |
+| x_ss (1.0 to 2.0 um) | 1.40 um | 1.15 um (ss_hot), 1.74 um (ff_cold) | yes |
+| start-up (<= 300 cycles) | 149 cycles | 178 cycles (ss_hot) | yes |
+| ripple (<= 50 ns) | 24.4 ns | 26.1 ns (ss_cold); ff_hot 862.6 ns | no at ff_hot (signoff/pending) |
+| power at tt (<= 60 uW) | 51.8 uW | | yes |
+| CA and differentiator phase margins (>= 45 deg) | 77.5, 55.7 deg | 77.3 (ss_hot), 55.3 deg (ss_hot) | yes |
+| start from a 10 us ramp, 30 samples at tt (<= 5 ms) | | 1.85 to 2.43 ms (the samples finished when written) | yes |
+
+The review's scratch runs of the same circuit add: the 10 ms ramp at the five corners 0.63 to
+1.91 ms with V_REL read at 1.517 to 1.535 V (poweron_slow); 30 samples of the 10 us ramp at
+ss_cold 1.87 to 2.52 ms; after a brown-out the oscillation grows again 1.9 ms after the dip at tt
+and not within 7 ms at ff_hot (listed). The CI run's own log has every figure.
+
+
 Every figure below comes from the sign-off run `signoff run signoff/viotick.toml` in CI's run on a
 clean clone of commit 1f4ad03 (2026-12-23): transistor netlists with estimated wire loads
 between the blocks, and vt_ca extracted from its layout. stab_ca simulates vt_ca's schematic
@@ -152,8 +176,8 @@ specification's ranges (`make crossings`, runs/crossings-results.md) meet every 
 slow-cold-high-supply, fast-hot-low-supply and with the passives against the transistors, except
 the 1 MHz supply transfer, which is listed in signoff/pending.
 
-Verdict SIGNOFF OPEN: the ripple row stands in signoff/pending, and the five planted faults are
-caught.
+Verdict of that run: SIGNOFF OPEN, with the ripple row in signoff/pending and the five planted
+faults caught.
 
 ![Start-up at tt](doc/img/startup_tt.png)
 
