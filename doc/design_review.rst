@@ -284,9 +284,11 @@ unless the row says schematic.
      - high
      - PG from IB through a pseudo-resistor, 1.9 pF on PG, the reset inverter on VQ, INN shielded,
        the tail source at 15/6 (design notes, attempts 4 to 6)
-     - ripple row at every corner in CI, vt_ca extracted (README); psrr at 0.1 to 10 MHz
+     - ripple row at every corner in CI, vt_ca extracted (clean-clone run of commit a267718:
+       18.7 to 26.1 ns at four corners, 862.6 ns at ff_hot); psrr at 0.1 to 10 MHz
        (runs/review-blocks.md)
-     - closed for the row; DO's 0.1 MHz transfer over the budget is listed (signoff/pending)
+     - closed for the charge amplifier's coupling; the row at ff_hot (the limiter's output
+       stage) and DO's 0.1 MHz transfer are listed (signoff/pending)
    * - R4-3
      - The chain's noise makes LO and ACT chatter
      - high
