@@ -8,8 +8,8 @@ RSUP vsup vdd 1
 VROT rot 0 5
 XRES act sense rot xm vt_resonator x0=1.4e-6
 XDUT vdd 0 sense act tone test clk viotick
-* a first guess for VCM's slow filter node, as in the envelope bench
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip, and a check of its state
+.include $ROOT/benches/released.spice
 VTST tst 0 0
 RTST tst test 1k
 VTON ton 0 {0.47*vdd}
@@ -20,10 +20,12 @@ CCLK clk 0 20f
 .option klu
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(xm) v(vdd) v(xdut.rst) v(xdut.va)
-tran 100n 8m 0 100n
-wrdata brownout.txt v(xm) v(vdd) v(xdut.rst) v(xdut.va)
+if released > 0
+  set wr_singlescale
+  set wr_vecnames
+  save v(xm) v(vdd) v(xdut.rst) v(xdut.va)
+  tran 100n 8m 0 100n
+  wrdata brownout.txt v(xm) v(vdd) v(xdut.rst) v(xdut.va)
+end
 .endc
 .end

@@ -11,9 +11,8 @@ VROT rot 0 5
 * resonator released at xrel
 XRES act sense rot xm vt_resonator x0={xrel}
 XDUT vdd 0 sense act tone test clk viotick
-* a first guess for VCM's slow filter node: without it the operating point can fall back to a
-* transient one that leaves VCM and the charge amplifier unsettled
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip, and a check of its state
+.include $ROOT/benches/released.spice
 
 * tester: TEST low, TONE at VCM's level
 VTST tst 0 0
@@ -27,20 +26,22 @@ CCLK clk 0 20f
 .option klu
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
+if released > 0
+  set wr_singlescale
+  set wr_vecnames
 
-* run 100 cycles from 1.0 um
-save v(xm)
-tran 100n 3.06m 0 100n
-wrdata envelope1.txt v(xm)
+  * run 100 cycles from 1.0 um
+  save v(xm)
+  tran 100n 3.06m 0 100n
+  wrdata envelope1.txt v(xm)
 
-* run 100 cycles from 2.0 um
-* One chip in two runs: two chips in one deck lost the operating point at ff_hot.
-alterparam xrel = 2.0e-6
-reset
-save v(xm) v(xdut.cao) v(xdut.vcm) v(xdut.do)
-tran 100n 3.06m 0 100n
-wrdata envelope2.txt v(xm) v(xdut.cao) v(xdut.vcm) v(xdut.do)
+  * run 100 cycles from 2.0 um
+  * One chip in two runs: two chips in one deck lost the operating point at ff_hot.
+  alterparam xrel = 2.0e-6
+  reset
+  save v(xm) v(xdut.cao) v(xdut.vcm) v(xdut.do)
+  tran 100n 3.06m 0 100n
+  wrdata envelope2.txt v(xm) v(xdut.cao) v(xdut.vcm) v(xdut.do)
+end
 .endc
 .end

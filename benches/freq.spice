@@ -11,9 +11,8 @@ VROT rot 0 5
 XRES act sense rot xm vt_resonator x0=1.5e-6
 XTW xt vt_twin x0=1.5e-6
 XDUT vdd 0 sense act tone test clk viotick
-* a first guess for VCM's slow filter node: without it the operating point can fall back to a
-* transient one that leaves VCM and the charge amplifier unsettled
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip, and a check of its state
+.include $ROOT/benches/released.spice
 
 * tester: TEST low, TONE at VCM's level
 VTST tst 0 0
@@ -27,14 +26,16 @@ CCLK clk 0 20f
 .option klu
 .control
 set num_threads=1
+if released > 0
 
-* run 200 cycles at a 100 ns step
-save v(xm) v(xt) v(xdut.do) v(xdut.vcm) v(xdut.lo) v(act) v(vdd)
-tran 100n 6.15m 0 100n
+  * run 200 cycles at a 100 ns step
+  save v(xm) v(xt) v(xdut.do) v(xdut.vcm) v(xdut.lo) v(act) v(vdd)
+  tran 100n 6.15m 0 100n
 
-* write the table for meas.post freq
-set wr_singlescale
-set wr_vecnames
-wrdata freq.txt v(xm) v(xt) v(xdut.do) v(xdut.vcm) v(xdut.lo) v(act) v(vdd)
+  * write the table for meas.post freq
+  set wr_singlescale
+  set wr_vecnames
+  wrdata freq.txt v(xm) v(xt) v(xdut.do) v(xdut.vcm) v(xdut.lo) v(act) v(vdd)
+end
 .endc
 .end

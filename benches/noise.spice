@@ -30,60 +30,62 @@ HDO rate 0 VDO 1
 * periodic noise analysis, and its devices are silent in transient
 .control
 set num_threads=1
-set f0 = 32768
+if released > 0
+  set f0 = 32768
 
-* measure DO per um of displacement at f0
-ac lin 1 $f0 $f0
-let do_per_um = mag(v(xdut.do)-v(xdut.vcm))/mag(v(xm))
+  * measure DO per um of displacement at f0
+  ac lin 1 $f0 $f0
+  let do_per_um = mag(v(xdut.do)-v(xdut.vcm))/mag(v(xm))
 
-* take the slope at 1.0 um, the least swing allowed, so the jitter is an upper bound
-let a_do_mv = 1000*do_per_um*1.0
-let slope_mv_per_us = 2*pi*$f0*a_do_mv*1e-6
-echo "a_do_mv = $&a_do_mv"
-echo "slope_mv_per_us = $&slope_mv_per_us"
-set slope = $&slope_mv_per_us
+  * take the slope at 1.0 um, the least swing allowed, so the jitter is an upper bound
+  let a_do_mv = 1000*do_per_um*1.0
+  let slope_mv_per_us = 2*pi*$f0*a_do_mv*1e-6
+  echo "a_do_mv = $&a_do_mv"
+  echo "slope_mv_per_us = $&slope_mv_per_us"
+  set slope = $&slope_mv_per_us
 
-* measure the limiter's -3 dB input bandwidth
-ac dec 50 1k 1g
-let lim = mag(v(xdut.lo)/(v(xdut.do)-v(xdut.vcm)))
-meas ac lim_gain find lim at=$f0
-let lim_edge = lim_gain/sqrt(2)
-meas ac f_lim_hz when lim=lim_edge fall=1
-set fhigh = $&f_lim_hz
+  * measure the limiter's -3 dB input bandwidth
+  ac dec 50 1k 1g
+  let lim = mag(v(xdut.lo)/(v(xdut.do)-v(xdut.vcm)))
+  meas ac lim_gain find lim at=$f0
+  let lim_edge = lim_gain/sqrt(2)
+  meas ac f_lim_hz when lim=lim_edge fall=1
+  set fhigh = $&f_lim_hz
 
-* find the spot noise at f0 and Rm's share
-noise v(xdut.do,xdut.vcm) vdrv lin 1 $f0 $f0 1
-let vn_f0_nv = 1e9*onoise_spectrum
-let vn_f0_rm_nv = 1e9*onoise_rrm
-echo "vn_f0_nv = $&vn_f0_nv"
-echo "vn_f0_rm_nv = $&vn_f0_rm_nv"
+  * find the spot noise at f0 and Rm's share
+  noise v(xdut.do,xdut.vcm) vdrv lin 1 $f0 $f0 1
+  let vn_f0_nv = 1e9*onoise_spectrum
+  let vn_f0_rm_nv = 1e9*onoise_rrm
+  echo "vn_f0_nv = $&vn_f0_nv"
+  echo "vn_f0_rm_nv = $&vn_f0_rm_nv"
 
-* integrate from f0/10 to the limiter's bandwidth
-* Below f0/10 successive edges see nearly the same noise. For 1/f noise the period's weighting
-* 2 (1 - cos(2 pi f/f0)) integrates to a flat 2 from f0/11.2, so f0/10 holds for flicker too
-let flow = $f0/10
-set flow = $&flow
-noise v(xdut.do,xdut.vcm) vdrv dec 50 $flow $fhigh
-let vn_do_uv = 1e6*onoise_total
-echo "vn_do_uv = $&vn_do_uv"
+  * integrate from f0/10 to the limiter's bandwidth
+  * Below f0/10 successive edges see nearly the same noise. For 1/f noise the period's weighting
+  * 2 (1 - cos(2 pi f/f0)) integrates to a flat 2 from f0/11.2, so f0/10 holds for flicker too
+  let flow = $f0/10
+  set flow = $&flow
+  noise v(xdut.do,xdut.vcm) vdrv dec 50 $flow $fhigh
+  let vn_do_uv = 1e6*onoise_total
+  echo "vn_do_uv = $&vn_do_uv"
 
-* convert to period jitter
-* period jitter, sqrt(2) sigma_v/slope: the band lies far above f0, so the two edges that bound a
-* period see independent noise
-let jitter_ps = sqrt(2)*1e3*vn_do_uv/$slope
-echo "jitter_ps = $&jitter_ps"
+  * convert to period jitter
+  * period jitter, sqrt(2) sigma_v/slope: the band lies far above f0, so the two edges that bound a
+  * period see independent noise
+  let jitter_ps = sqrt(2)*1e3*vn_do_uv/$slope
+  echo "jitter_ps = $&jitter_ps"
 
-* integrate the noise's rate of change
-* A rate above the slope lets a limiter without hysteresis cross more than once an edge
-noise v(rate) vdrv dec 50 $flow $fhigh
-let vn_rate_mv_per_us = 1e3*onoise_total
-echo "vn_rate_mv_per_us = $&vn_rate_mv_per_us"
+  * integrate the noise's rate of change
+  * A rate above the slope lets a limiter without hysteresis cross more than once an edge
+  noise v(rate) vdrv dec 50 $flow $fhigh
+  let vn_rate_mv_per_us = 1e3*onoise_total
+  echo "vn_rate_mv_per_us = $&vn_rate_mv_per_us"
 
-* write DO's spectrum for the datasheet
-noise v(xdut.do,xdut.vcm) vdrv dec 20 10 100meg
-setplot previous
-set wr_singlescale
-set wr_vecnames
-wrdata noise.txt onoise_spectrum
+  * write DO's spectrum for the datasheet
+  noise v(xdut.do,xdut.vcm) vdrv dec 20 10 100meg
+  setplot previous
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise.txt onoise_spectrum
+end
 .endc
 .end

@@ -23,7 +23,8 @@ save v(xm) v(xdut.rstb) v(xdut.xlim.rstd)
 * stop once the displacement reaches 10 nm, ten times its release
 stop when v(xm) > 0.01
 stop when v(xm) < -0.01
-tran 100n 6.01m 0 100n
+* the growth figure reads no period: a 500 ns step (61 a cycle) gives the 100 ns one's figure within 0.2 %
+tran 500n 6.01m 0 500n
 let tend = time[length(time)-1]
 meas tran trel when v(xdut.rstb)=0.5 rise=last
 let t_release_us = (trel - 10u)*1e6

@@ -23,7 +23,8 @@ save v(xm) v(vdd) v(xdut.rstb) v(xdut.xpor.lok) v(xdut.va) v(xdut.cao) v(xdut.vc
 * stop once the displacement reaches 10 nm, ten times its release
 stop when v(xm) > 0.01
 stop when v(xm) < -0.01
-tran 100n 16.01m 0 100n
+* the growth figure reads no period: a 500 ns step (61 a cycle), as in the fast ramp's bench
+tran 500n 16.01m 0 500n
 let tend = time[length(time)-1]
 
 * levels at the ramp's end

@@ -20,34 +20,36 @@ CCLK clk 0 20f
 
 .control
 set num_threads=1
-op
-let va_v = v(xdut.va)
-let drop_mv = 1000*(v(vdd) - v(xdut.va))
-echo "va_v = $&va_v"
-echo "va_drop_mv = $&drop_mv"
-* print each node's transfer from VDD at 0.1, 0.3, 1, 3 and 10 MHz, mV/V (VA in V/V)
-foreach f 0p1 0p3 1 3 10
-  * name the two lowest frequencies in kHz for ac
-  set hz = {$f}meg
-  strcmp tenth $f 0p1
-  if $tenth = 0
-    set hz = 100k
+if released > 0
+  op
+  let va_v = v(xdut.va)
+  let drop_mv = 1000*(v(vdd) - v(xdut.va))
+  echo "va_v = $&va_v"
+  echo "va_drop_mv = $&drop_mv"
+  * print each node's transfer from VDD at 0.1, 0.3, 1, 3 and 10 MHz, mV/V (VA in V/V)
+  foreach f 0p1 0p3 1 3 10
+    * name the two lowest frequencies in kHz for ac
+    set hz = {$f}meg
+    strcmp tenth $f 0p1
+    if $tenth = 0
+      set hz = 100k
+    end
+    strcmp third $f 0p3
+    if $third = 0
+      set hz = 300k
+    end
+    ac lin 1 $hz $hz
+    let va = mag(v(xdut.va))
+    let vcm = 1000*mag(v(xdut.vcm))
+    let cao = 1000*mag(v(xdut.cao) - v(xdut.vcm))
+    let do = 1000*mag(v(xdut.do) - v(xdut.vcm))
+    let lim = 1000*mag(v(xdut.xlim.x) - v(xdut.xlim.y))
+    echo "va_{$f}m_vv = $&va"
+    echo "vcm_{$f}m_mvv = $&vcm"
+    echo "cao_{$f}m_mvv = $&cao"
+    echo "do_{$f}m_mvv = $&do"
+    echo "lim_{$f}m_mvv = $&lim"
   end
-  strcmp third $f 0p3
-  if $third = 0
-    set hz = 300k
-  end
-  ac lin 1 $hz $hz
-  let va = mag(v(xdut.va))
-  let vcm = 1000*mag(v(xdut.vcm))
-  let cao = 1000*mag(v(xdut.cao) - v(xdut.vcm))
-  let do = 1000*mag(v(xdut.do) - v(xdut.vcm))
-  let lim = 1000*mag(v(xdut.xlim.x) - v(xdut.xlim.y))
-  echo "va_{$f}m_vv = $&va"
-  echo "vcm_{$f}m_mvv = $&vcm"
-  echo "cao_{$f}m_mvv = $&cao"
-  echo "do_{$f}m_mvv = $&do"
-  echo "lim_{$f}m_mvv = $&lim"
 end
 .endc
 .end

@@ -8,8 +8,8 @@ RSUP vsup vdd 1
 VROT rot 0 5
 XRES act sense rot xm vt_resonator x0=1.4e-6
 XDUT vdd 0 sense act tone test clk viotick
-* a first guess for VCM's slow filter node, as in the envelope bench
-.nodeset v(xdut.vcm)={0.47*1.62}
+* first guesses for the released, running chip, and a check of its state
+.include $ROOT/benches/released.spice
 VTST tst 0 0
 RTST tst test 1k
 * the tester's tone source follows the supply at VCM's ratio
@@ -21,10 +21,12 @@ CCLK clk 0 20f
 .option klu
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(xm) v(vdd) v(xdut.cao) v(xdut.vcm) v(xdut.xlim.i5) v(xdut.xlim.vmf)
-tran 100n 9m 0 100n
-wrdata supplystep.txt v(xm) v(vdd) v(xdut.cao) v(xdut.vcm) v(xdut.xlim.i5) v(xdut.xlim.vmf)
+if released > 0
+  set wr_singlescale
+  set wr_vecnames
+  save v(xm) v(vdd) v(xdut.cao) v(xdut.vcm) v(xdut.xlim.i5) v(xdut.xlim.vmf)
+  tran 100n 9m 0 100n
+  wrdata supplystep.txt v(xm) v(vdd) v(xdut.cao) v(xdut.vcm) v(xdut.xlim.i5) v(xdut.xlim.vmf)
+end
 .endc
 .end

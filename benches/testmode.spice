@@ -12,9 +12,8 @@ VROT rot 0 5
 XRES act sense rot xm vt_resonator x0=1.5e-6
 XTW xt vt_twin x0=1.5e-6
 XDUT vdd 0 sense act tone test clk viotick
-* a first guess for VCM's slow filter node: without it the operating point can fall back to a
-* transient one that leaves VCM and the charge amplifier unsettled
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip, and a check of its state
+.include $ROOT/benches/released.spice
 
 * tester: TEST high in cycles 10 to 20, 10 ns edges
 VTST tst 0 PWL(0 0 {10/f0} 0 {10/f0+10n} {vdd} {20/f0} {vdd} {20/f0+10n} 0)
@@ -27,14 +26,16 @@ CCLK clk 0 20f
 
 .control
 set num_threads=1
+if released > 0
 
-* run 60 cycles
-save v(xm) v(xt) v(xdut.cao) v(xdut.vcm) v(test)
-tran 20n 1.83m 0 20n
+  * run 60 cycles
+  save v(xm) v(xt) v(xdut.cao) v(xdut.vcm) v(test)
+  tran 20n 1.83m 0 20n
 
-* write the table for meas.post testmode
-set wr_singlescale
-set wr_vecnames
-wrdata testmode.txt v(xm) v(xt) v(xdut.cao) v(xdut.vcm) v(test)
+  * write the table for meas.post testmode
+  set wr_singlescale
+  set wr_vecnames
+  wrdata testmode.txt v(xm) v(xt) v(xdut.cao) v(xdut.vcm) v(test)
+end
 .endc
 .end

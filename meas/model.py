@@ -57,7 +57,8 @@ def compose(path, header=None, netlist=None, extra=None):
 
 def run(workdir, name, text, timeout=1800):
     """Run one deck in workdir; its output goes to NAME.log.  Fails on a non-zero exit, a
-    time-out, or an operating point that fell back to a transient one."""
+    time-out, or an operating point that fell back to a transient one or is not the released
+    state."""
     deck = Path(workdir) / f"{name}.sp"
     deck.write_text(text)
     print(f"model: run {name}", flush=True)
@@ -72,6 +73,8 @@ def run(workdir, name, text, timeout=1800):
         raise MeasureError(f"{name}: ngspice exited with {r.returncode}")
     if "Transient op started" in log:
         raise MeasureError(f"{name}: the operating point fell back to a transient one")
+    if "not the released state" in log:
+        raise MeasureError(f"{name}: the operating point is not the released state")
     return log
 
 

@@ -159,6 +159,35 @@ def edge_times(t, x, lo, hi):
     return float(np.mean(rises)), float(np.mean(falls))
 
 
+def _cycle_masks(t, edges):
+    """One sample mask a cycle between consecutive edges, each holding at least 5 samples."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the cycle edges must be two or more increasing times")
+    masks = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        m = (t >= a) & (t < b)
+        if np.count_nonzero(m) < 5:
+            raise MeasureError("fewer than 5 samples in a cycle")
+        masks.append(m)
+    return masks
+
+
+def cycle_pp(t, x, edges):
+    """Peak-to-peak of x within each cycle between consecutive edges."""
+    t, x = _check(t, x)
+    return np.array([x[m].max() - x[m].min() for m in _cycle_masks(t, edges)])
+
+
+def cycle_rises(t, x, level, edges):
+    """How many times x rises through level within each cycle between consecutive edges."""
+    t, x = _check(t, x)
+    tc = crossings(t, x, level, "rise")
+    edges = np.asarray(edges, dtype=float)
+    _cycle_masks(t, edges)
+    return np.array([np.count_nonzero((tc >= a) & (tc < b)) for a, b in zip(edges[:-1], edges[1:])])
+
+
 def read_table(path, names):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames: a header line of
     vector names, then rows of numbers.  Returns a dict of the requested columns (and 'time')."""

@@ -48,7 +48,27 @@ def freq(tab):
     out["act_rise_ns"], out["act_fall_ns"] = 1e9 * r, 1e9 * f
     mid = act - 0.5 * (lo_l + hi_l)
     out["act_skew_ns"] = 1e9 * (_delay(tw, do, mid, "rise") - _delay(tw, do, mid, "fall"))
+    out.update(vcm(tab))
     return out
+
+
+def vcm(tab, n=100):
+    """VCM in operation over the last n cycles of the displacement (R5-1): its mean against its
+    value at rest (the operating point, the run's first sample), its largest p-p within a cycle,
+    and the most rising edges of LO through VDD/2 within a cycle."""
+    t = tab["time"]
+    xc = osc.crossings(t, tab["v(xm)"], 0.0, "rise")
+    if xc.size < n + 2:
+        raise MeasureError(f"only {max(xc.size - 1, 0)} cycles of the displacement: VCM needs {n + 1}")
+    edges = xc[-(n + 1):]
+    v = tab["v(xdut.vcm)"]
+    m = (t >= edges[0]) & (t <= edges[-1])
+    tm, vm = t[m], v[m]
+    mean = np.sum(0.5 * (vm[1:] + vm[:-1]) * np.diff(tm)) / (tm[-1] - tm[0])
+    lo = tab["v(xdut.lo)"] - 0.5 * tab["v(vdd)"]
+    return {"vcm_offset_mv": 1e3 * (mean - v[0]),
+            "vcm_pp_mv": 1e3 * osc.cycle_pp(t, v, edges).max(),
+            "lo_rises_max": int(osc.cycle_rises(t, lo, 0.0, edges).max())}
 
 
 def _cycle_mean(t, x):
@@ -291,6 +311,7 @@ def supplystep(tab):
 
 BENCHES = {
     "freq": ("freq.txt", ["v(xm)", "v(xt)", "v(xdut.do)", "v(xdut.vcm)", "v(xdut.lo)", "v(act)", "v(vdd)"], freq),
+    "tone": ("tone.txt", ["v(xm)", "v(xdut.vcm)", "v(xdut.lo)", "v(vdd)"], vcm),
     "envelope": (("envelope1.txt", "envelope2.txt"),
                  (["v(xm)"], ["v(xm)", "v(xdut.cao)", "v(xdut.vcm)", "v(xdut.do)"]), envelope),
     "release_x": (("release_x1.txt", "release_x2.txt"),

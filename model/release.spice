@@ -11,7 +11,8 @@ VROT rot 0 5
 * resonator released at xrel
 XRES act sense rot xm vt_resonator x0={xrel}
 XDUT vdd 0 sense act tone test clk viotick
-.nodeset v(xdut.vcm)={0.47*vdd}
+* first guesses for the released, running chip, and a check of its state
+.include $ROOT/benches/released.spice
 
 * tester: TEST low, TONE at VCM's level, the counter's clock load
 VTST tst 0 0
@@ -24,19 +25,21 @@ CCLK clk 0 20f
 .option klu
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
+if released > 0
+  set wr_singlescale
+  set wr_vecnames
 
-* run 20 cycles from 1.0 um
-save v(xm)
-tran 100n 0.61m 0 100n
-wrdata release1.txt v(xm)
+  * run 20 cycles from 1.0 um
+  save v(xm)
+  tran 100n 0.61m 0 100n
+  wrdata release1.txt v(xm)
 
-* run 20 cycles from 2.0 um
-alterparam xrel = 2.0e-6
-reset
-save v(xm)
-tran 100n 0.61m 0 100n
-wrdata release2.txt v(xm)
+  * run 20 cycles from 2.0 um
+  alterparam xrel = 2.0e-6
+  reset
+  save v(xm)
+  tran 100n 0.61m 0 100n
+  wrdata release2.txt v(xm)
+end
 .endc
 .end

@@ -12,7 +12,8 @@ echo "== crossings: header of $out"
   echo
   echo "Run on $(date -u +%Y-%m-%d) at commit $(git rev-parse --short HEAD)$(git diff --quiet || echo ' with uncommitted changes');"
   echo "schematic netlists with vt_ca extracted (headroom: all schematic); each block's shortest"
-  echo "bench at the four crossings of runs/crossings.toml and the ripple row at two of them,"
+  echo "bench at the four crossings of runs/crossings.toml, the ripple row at two of them, and the"
+  echo "released operating point (loopgain) at its four NMOS and PMOS crossings,"
   echo "as \`signoff sim\` printed it, misses included."
   echo
   echo '```'
@@ -31,6 +32,12 @@ cat "$log" >> "$out"
 echo "== crossings: ripple at ss_cold_hv and ff_hot_lv"
 signoff sim runs/crossings.toml ripple --corner ss_cold_hv,ff_hot_lv \
   --out build/crossings_ripple >"$log" 2>&1 || status=1
+cat "$log" >> "$out"
+
+# solve the released operating point at the four NMOS and PMOS crossings (loopgain prints it)
+echo "== crossings: loopgain at fs_cold_lv, fs_hot_lv, sf_cold_lv and sf_hot_lv"
+signoff sim runs/crossings.toml loopgain --corner fs_cold_lv,fs_hot_lv,sf_cold_lv,sf_hot_lv \
+  --out build/crossings_fs >"$log" 2>&1 || status=1
 cat "$log" >> "$out"
 
 # run headroom on the schematic: it reads the OTA devices by name

@@ -67,8 +67,10 @@ XMPB  VCM  VCM NPA VCM sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * pseudo-resistor holds INP's DC at VCM: two back-to-back diode PMOS, > 10 GOhm near zero bias,
 * so the fraction's corner (below 10 mHz) adds no phase; the well sits on VCM, so the junction
 * at INP has no bias across it and leaks nothing onto the node
-* power-on reset: INP and NPA shorted to VCM while RSTB is low; lvt for on-resistance at ss_cold,
-* in the pseudo-resistor's well, so INP gains no new junction with a bias across it
-XSPA  INP  RSTB NPA VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSPB  NPA  RSTB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* power-on reset: INP and NPA shorted to VCM while RSTB is low, in the pseudo-resistor's well, so
+* INP gains no new junction with a bias across it. Regular Vt, L = 0.5: no low-threshold or
+* minimum-length switch on a high-impedance node (R5-7); at ss_cold, 1.62 V, its ~100 MOhm in weak
+* inversion still settles CB's 0.55 pF within ~0.1 ms of the reset's millisecond
+XSPA  INP  RSTB NPA VCM sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSPB  NPA  RSTB VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_diff_net

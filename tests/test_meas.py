@@ -188,6 +188,68 @@ def test_post_freq_known_error(tmp_path, monkeypatch, capsys, d_rise, d_fall):
     assert float(out["lim_delay_rise_ns"]) == pytest.approx(1e9 * d_rise, abs=2)
     assert float(out["lim_delay_fall_ns"]) == pytest.approx(1e9 * d_fall, abs=2)
     assert float(out["do_offset_mv"]) == pytest.approx(-3.0, abs=0.1)
+    assert float(out["vcm_offset_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(out["vcm_pp_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert out["lo_rises_max"] == "1"
+
+
+# ---- VCM in operation (R5-1) ------------------------------------------------------------------
+
+def _tone_table(n_cycles, big_cycle, extra_rise_cycle=None, step=50e-9):
+    """A displacement of n_cycles, VCM at 0.90 V at rest, then 0.9015 V with a 0.4 mV p-p
+    triangle each cycle and 1.2 mV p-p in big_cycle; LO a square that rises once a cycle, twice in
+    extra_rise_cycle."""
+    t = np.arange(0.0, (n_cycles + 0.25) / F0, step)
+    ph = (t * F0) % 1.0
+    k = np.floor(t * F0).astype(int)
+    xm = np.sin(2 * np.pi * F0 * t)
+    tri = 1.0 - 2.0 * np.abs(2.0 * ph - 1.0)
+    amp = np.where(k == big_cycle, 1.2e-3, 0.4e-3)
+    vcm = 0.9015 + 0.5 * amp * tri
+    vcm[0] = 0.90
+    lo = np.where((ph > 0.25) & (ph < 0.75), 1.8, 0.0)
+    if extra_rise_cycle is not None:
+        lo = np.where((k == extra_rise_cycle) & (ph > 0.30) & (ph < 0.31), 0.0, lo)
+    return {"time": t, "v(xm)": xm, "v(xdut.vcm)": vcm, "v(xdut.lo)": lo,
+            "v(vdd)": np.full_like(t, 1.8)}
+
+
+@pytest.mark.parametrize("big_cycle", [40, 140])
+def test_vcm_known_offset_pp_and_rises(big_cycle):
+    out = post.vcm(_tone_table(150, big_cycle, extra_rise_cycle=120))
+    assert out["vcm_offset_mv"] == pytest.approx(1.5, abs=0.02)
+    assert out["vcm_pp_mv"] == pytest.approx(1.2 if big_cycle >= 50 else 0.4, abs=0.01)
+    assert out["lo_rises_max"] == 2
+
+
+def test_vcm_single_rises_and_negative_offset():
+    tab = _tone_table(110, 5)
+    tab["v(xdut.vcm)"] = 1.8 - tab["v(xdut.vcm)"]
+    out = post.vcm(tab)
+    assert out["vcm_offset_mv"] == pytest.approx(-1.5, abs=0.02)
+    assert out["lo_rises_max"] == 1
+
+
+def test_vcm_short_run_and_missing_column_fail(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="VCM needs 101"):
+        post.vcm(_tone_table(60, 5))
+    tab = _tone_table(110, 5)
+    write_table(tmp_path / "tone.txt", ["v(xm)", "v(xdut.vcm)", "v(vdd)"],
+                [tab["time"], tab["v(xm)"], tab["v(xdut.vcm)"], tab["v(vdd)"]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tone"]) == 1
+
+
+def test_cycle_pp_and_rises_bad_edges_fail():
+    t = np.linspace(0.0, 1.0, 101)
+    x = np.sin(2 * np.pi * 3 * t)
+    with pytest.raises(MeasureError):
+        osc.cycle_pp(t, x, [0.5])
+    with pytest.raises(MeasureError):
+        osc.cycle_rises(t, x, 0.0, [0.5, 0.2])
+    with pytest.raises(MeasureError):
+        osc.cycle_pp(t, x, [0.5, 0.52])
+    assert osc.cycle_rises(t, x, 0.5, [0.0, 1.0 / 3, 2.0 / 3]).tolist() == [1, 1]
 
 
 def test_post_envelope_known_swing(tmp_path, monkeypatch, capsys):

@@ -146,3 +146,16 @@ def test_main_fails_on_a_missing_header(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
     assert model.main() == 2
     assert logic.main() == 2
+
+
+def test_run_fails_on_a_chip_held_in_reset(tmp_path):
+    deck = ("* held in reset\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n"
+            "echo \"error: the operating point is not the released state; no analysis runs\"\n"
+            ".endc\n.end\n")
+    with pytest.raises(MeasureError, match="released state"):
+        model.run(tmp_path, "held", deck)
+
+
+def test_run_passes_a_released_chip(tmp_path):
+    deck = "* released\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"released = 1\"\n.endc\n.end\n"
+    assert "released = 1" in model.run(tmp_path, "ok", deck)
