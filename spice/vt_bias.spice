@@ -33,9 +33,11 @@ XMO5 IBPOR NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 * ---- VCM: VA/2, the centre of the CA's output window; 2 MOhm in all; Thevenin 0.5 MOhm
 XRV1 VDD VD1 VSS sky130_fd_pr__res_high_po w=0.35 l=1076
 XRV2 VD1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076
-* first pole: 0.5 MOhm with ~20 pF of NMOS gate (6 x 20 x 20 um): ~16 kHz; a capacitor, so one draw
-XCV1 VSS VD1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* second pole: 1 MOhm with ~20 pF: ~8 kHz; this capacitor also sets VCM's impedance at f0 (~250 kOhm)
+* first pole: 0.5 MOhm with ~60 pF of NMOS gate (18 x 20 x 20 um): ~5 kHz; a capacitor, so one
+* draw. 20 pF a pole left VCM 2.8 mV/V of VDD at 0.1 MHz, where the rail passes half of it
+* (psrr); the charge amplifier returned that to DO as 14 mV/V
+XCV1 VSS VD1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* second pole: 1 MOhm with ~60 pF: ~2.7 kHz; this capacitor also sets VCM's impedance at f0 (~80 kOhm)
 XRV3 VD1 VCM VSS sky130_fd_pr__res_high_po w=0.35 l=1077
-XCV2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCV2 VSS VCM VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=18 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends vt_bias
