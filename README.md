@@ -246,12 +246,14 @@ transistors). The resonator is released at zero displacement with full velocity,
 x = x0 sin(w0 t) from the first cycle. The supply comes through 1 Ohm, TEST and TONE through the
 tester's 1 kOhm each (TEST low, TONE at VCM's level, unless the bench says otherwise), and CLK
 carries the counter's 20 fF. Every transient uses trapezoidal integration with a 100 ns maximum
-step (50 ns in the ripple bench) and the sign-off's reltol of 1e-4. Where a figure comes from meas.post, the deck writes a
+step (50 ns in the ripple bench's rippled run, 500 ns in the power-on benches, whose growth
+figure reads no period) and the sign-off's reltol of 1e-4. Where a figure comes from meas.post, the deck writes a
 waveform table and `python3 -m meas.post BENCH` prints the figures.
 
 | bench | run | figures printed |
 |---|---|---|
-| freq | release at 1.5 um, 200 cycles, with the twin | err_ppm (against the twin), twin_err_ppm (twin against f0), cycles, do_offset_mv, and over the last 20 cycles lim_delay_rise_ns, lim_delay_fall_ns, act_rise_ns, act_fall_ns (10-90 %), act_skew_ns (meas.post) |
+| freq | release at 1.5 um, 200 cycles, with the twin | err_ppm (against the twin), twin_err_ppm (twin against f0), cycles, do_offset_mv, over the last 20 cycles lim_delay_rise_ns, lim_delay_fall_ns, act_rise_ns, act_fall_ns (10-90 %), act_skew_ns, and over the last 100 cycles vcm_offset_mv (VCM's mean against its value at rest), vcm_pp_mv (its largest p-p within a cycle), lo_rises_max (the most rising edges of LO within a cycle) (meas.post) |
+| tone | as freq, 110 cycles, with TONE tied to VSS (tonefrac 0) or to VDD (tonefrac 1) through 1 kOhm while TEST is low; ff_hot | vcm_offset_mv, vcm_pp_mv, lo_rises_max over the last 100 cycles (meas.post) |
 | envelope | release at 1.0 um, then at 2.0 um, 100 cycles each | dx_1um_nm, dx_2um_nm (change over 100 cycles), xss_um, and over the 2.0 um run cao_min_v, cao_max_v, caovcm_min_v, caovcm_max_v, do_min_v, do_max_v (meas.post) |
 | startup | release at 0.2 um, until 0.45 um or 320 cycles | cycles (from the release to 0.45 um), and startup.txt for the plot |
 | power | release at 1.5 um, 0.8 ms, supply current averaged from CLK's 5th to 25th rising edge | p_uw |
@@ -276,6 +278,15 @@ waveform table and `python3 -m meas.post BENCH` prints the figures.
 | logic | command, tt: the model's CLK into the counter in ngspice's d_cosim (Icarus): windows of 64 periods with expected exact, +-1 and +-2, a good run then a stopped clock; then the protocol cases in Icarus alone | model_clock_hz, cosim_failures, protocol_failures, failures (meas/logic.py) |
 | logic_reset | command: Icarus, every output after reset with the inputs at 0, 1, X and Z | unknown_bits (tb/icarus.sh) |
 | flow | command: the kit's OpenROAD flow on sky130hd, slow and fast corners with a 5 % derate | violations (routing DRC and antenna), setup_slack_ns, hold_slack_ns (flow/run.sh) |
+
+Every chip bench that solves an operating point includes benches/released.spice. Its nodesets
+guess the released chip, and its check prints the state that Newton's method reached: op_rstb
+(RSTB over VA), op_lok and op_set (vt_por's level and rise detectors over VDD), op_lo (LO over
+VDD, the output inverter at its trip), op_i5_mv (I5 - VMF), op_st1_mv and op_st4_mv (the first and
+last gain stages' outputs), vcm_rest_mv (VCM at rest against VA/2), and released. Only where
+RSTB, LOK and SET are above 0.9 of their rails, LO lies within 0.25 to 0.75 of VDD, I5 within
+20 mV of VMF and neither stage's output is more than 150 mV off balance does the bench run its
+analysis. A chip held in reset or a latched stage prints no figure, and its rows fail.
 
 The block benches (diff_ac, ca_op, ca_pr, lim_ac, lim_tran) print their figures by name; the
 review configuration runs them. stab_ca breaks vt_ca's loop inside the block, so it simulates
