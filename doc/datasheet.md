@@ -64,6 +64,8 @@ The self-test counter, rtl/vt_selftest.sv, is clocked by CLK:
 | motional mass, transduction | | 0.8 ug, 51 nN/V | |
 | rotor bias | | 5 V (from your board) | |
 | sense and actuation electrodes | | 0.3 pF each | |
+| TONE with TEST low | VSS | any level | VDD |
+| TONE with TEST high | VCM - 0.3 V | VCM, the tone's centre | VCM + 0.3 V |
 
 ## Electrical characteristics
 
@@ -135,6 +137,12 @@ input through CT (200 fF, like CF), so CAO carries the tone at a gain of CT/CF. 
 holds that gain within 0.92 to 1.08 in every mismatch sample. The chain keeps running to ACT and
 CLK. When TEST falls, the loop closes again and the oscillation returns within a few tens of
 cycles.
+
+While TEST is low you may leave TONE at any level from VSS to VDD, or tie it to either rail: the
+switch that joins TONE to CT is then off, and no low-threshold device sits in that path. The tone
+bench holds VCM within 2 mV of its rest with TONE tied to VSS and to VDD at the fast, hot corner.
+With TEST high, centre the tone on VCM and keep it within about 0.3 V of it, so CAO stays in its
+linear window.
 
 ## Checking the frequency with the counter
 
