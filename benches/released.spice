@@ -8,10 +8,6 @@
 .nodeset v(xdut.xlim.rstd)={0.957*vdd} v(xdut.xlim.rsts)={0.957*vdd} v(xdut.xlim.rd)={0.957*vdd}
 .nodeset v(xdut.xlim.rdb)=0 v(xdut.xlim.rstl)=0
 .nodeset v(xdut.xlim.i5)={0.51*vdd} v(xdut.xlim.vmf)={0.51*vdd}
-* let Newton's method run up to 10000 iterations from these guesses: some mismatch samples at
-* ss_cold need thousands, and the default 100 hands them to gmin and source stepping and at last
-* to the transient operating point, which starts the reset
-.option itl1=10000
 
 * Newton can also land on a chip held in reset or on a latched limiter stage, with no note: the
 * bench runs its analysis only where this check finds the released state (released = 1)
