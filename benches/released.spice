@@ -8,9 +8,6 @@
 .nodeset v(xdut.xlim.rstd)={0.957*vdd} v(xdut.xlim.rsts)={0.957*vdd} v(xdut.xlim.rd)={0.957*vdd}
 .nodeset v(xdut.xlim.rdb)=0 v(xdut.xlim.rstl)=0
 .nodeset v(xdut.xlim.i5)={0.51*vdd} v(xdut.xlim.vmf)={0.51*vdd}
-* gmin 1e-15 S, not 1e-12: a junction's 1e-12 S across the GOhm nodes of the pseudo-resistors is
-* not silicon, and at ss_cold it kept Newton's method from converging in some mismatch samples
-.option gmin=1e-15
 
 * Newton can also land on a chip held in reset or on a latched limiter stage, with no note: the
 * bench runs its analysis only where this check finds the released state (released = 1)
