@@ -9,9 +9,11 @@ XRES drv sense rot xm vt_resonator rmfix=34.6e6
 XDUT vdd 0 sense act tone test clk viotick
 * first guesses for the released, running chip
 .include $ROOT/benches/released.spice
-* the operating point at SPICE's default reltol: at 1e-4 Newton's method does not settle in some
-* mismatch samples at ss_cold, where the pseudo-resistors' nodes carry only picoamperes
+* the operating point at SPICE's default reltol, with KLU: at 1e-4, or with the default sparse
+* solver, Newton's method does not settle in some mismatch samples at ss_cold and ff_cold, where
+* the pseudo-resistors' nodes carry only picoamperes; this deck runs no .noise
 .option reltol=1e-3
+.option klu
 CREP act rot 0.3p
 VTST tst 0 0
 RTST tst test 1k
