@@ -129,26 +129,27 @@ XPCO  CLK  CKS VK  VK  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 XRK   VDD  VK   VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XCK   VSS  VK   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ---- power-on reset: while RSTB is low, each pseudo-resistor is shorted through its own well node,
-* so X, Y, the B nodes and VBL sit at VCM;
-* lvt 0.42/0.35 switches, in the pseudo-resistors' wells: no new junction with a bias across it
-XSX1  X    RSTB NPX NPX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2  VCM  RSTB NPX NPX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSY1  Y    RSTB NPY NPY sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSY2  VCM  RSTB NPY NPY sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1XA B1X  RSTB Q1X Q1X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1XB VBL  RSTB Q1X Q1X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1YA B1Y  RSTB Q1Y Q1Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1YB VBL  RSTB Q1Y Q1Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2XA B2X  RSTB Q2X Q2X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2XB VBL  RSTB Q2X Q2X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2YA B2Y  RSTB Q2Y Q2Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2YB VBL  RSTB Q2Y Q2Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3XA B3X  RSTB Q3X Q3X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3XB VBL  RSTB Q3X Q3X sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3YA B3Y  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3YB VBL  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSVA  VCM  RSTB QV  QV  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSVB  VBL  RSTB QV  QV  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* so X, Y, the B nodes and VBL sit at VCM; switches in the pseudo-resistors' wells: no new junction
+* with a bias across it. pfet_01v8 0.42/0.5, not lvt: ~40 MOhm at VCM at ss_cold (X settles in
+* ~40 us), off by VA - VCM once released, so they pass fA where the lvt 0.42/0.35 passed nA
+XSX1  X    RSTB NPX NPX sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2  VCM  RSTB NPX NPX sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSY1  Y    RSTB NPY NPY sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSY2  VCM  RSTB NPY NPY sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1XA B1X  RSTB Q1X Q1X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1XB VBL  RSTB Q1X Q1X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1YA B1Y  RSTB Q1Y Q1Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1YB VBL  RSTB Q1Y Q1Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2XA B2X  RSTB Q2X Q2X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2XB VBL  RSTB Q2X Q2X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2YA B2Y  RSTB Q2Y Q2Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2YB VBL  RSTB Q2Y Q2Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3XA B3X  RSTB Q3X Q3X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3XB VBL  RSTB Q3X Q3X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3YA B3Y  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3YB VBL  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSVA  VCM  RSTB QV  QV  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSVB  VBL  RSTB QV  QV  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- output stage's release, RSTD: RSTB delayed by 34 to 102 us (ff_hot to ss_cold), so the
 * inverter is reset to its trip with O5 already at its post-release level: the chain's own release
 * moves O5 by up to ~0.1 V within ~2 us, then O5 settles with tau ~40 us (ss_cold)
@@ -167,7 +168,7 @@ XDN   RDB  RD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 XDP   RDB  RD   VA  VA  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * snap: once RDB falls, RD goes to VA, one clean edge and no idle current; weak, XDD wins
 XDS   RD   RDB  VA  VA  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* second inverter drives the four switch gates of VMF and RL (~10 fF)
+* second inverter drives the two switch gates of VMF and RL and the level shift (~10 fF)
 XEN   RSTD RDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEP   RSTD RDB  VA  VA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * soft release of I5 from VMF, RSTS: held low until RDB falls, then ~6 nA ramps it over CR at
@@ -189,14 +190,26 @@ XCR   VSS  RSTS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=2 ad=5.8 as=5.8 pd=4
 * output stage: I5 tied to VMF, and VMF to LO through RL, so the inverter rests at its own trip
 * point (input on output); pairs around their own middle node, as above, so no new junction on I5
 * or VMF carries a bias and their gates on RSTS and RSTD stay 0.4 V or more above both nodes once
-* released
-XSI1  I5   RSTS QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSI2  VMF  RSTS QI  QI  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSM1  VMF  RSTD QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSM2  RL   RSTD QM  QM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* RL: LO in reset, VCM once released, so the pairs never face LO's rail-to-rail swing.
-* XSL1 lvt, well on VDD (LO reaches VDD); its leak at LO = VDD goes to VCM through XSL2
-XSL1  RL   RSTD LO  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XSL2 only carries XSL1's leak (pA); it turns on at RSTD ~ VCM + Vth, after the pairs are off
+* released. pfet_01v8 0.42/0.5: ~7 MOhm at the trip at ss_cold
+XSI1  I5   RSTS QI  QI  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSI2  VMF  RSTS QI  QI  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSM1  VMF  RSTD QM  QM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSM2  RL   RSTD QM  QM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- RL: LO in reset, VCM once released, as VMF's far side (within ~0.15 V of VMF: on VSS, the
+* pair's junctions, at 1 V, pulled VMF off the trip by 0.3 to 0.8 V at rest). LO reaches RL through a
+* T of two NMOS whose middle RT is parked on VSS once released: LO's leak ends in VSS, and only
+* XSLB's, from RT at 0 V, reaches VCM (pA)
+* level shift of RSTD to VDD, the only one: RLH high in reset, RSTV its complement.
+* RSTD sits 55 to 100 mV under VDD once released, so XHP is no lvt and L = 1 (pA)
+XHN   RLH  RSTD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHP   RLH  RSTD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGN   RSTV RLH  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGP   RSTV RLH  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* T on LO: NMOS, gates at VDD in reset, ~3 MOhm each at the trip at ss_cold; L = 1, off at Vgs = 0
+XSLA  LO   RLH  RT  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSLB  RT   RLH  RL  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XSR parks RT on VSS; at the release RSTV rises after RLH falls, so LO never meets VSS
+XSR   RT   RSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XSL2 parks RL on VCM; it turns on at RSTD ~ VCM + Vth, after the pairs and the T are off
 XSL2  RL   RSTD VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_lim
