@@ -1,15 +1,18 @@
 * vt_lim small-signal gain
 .option rshunt=1e15
 VDD vdd 0 dc {vdd} ac 0
+* VA 80 mV under VDD, as the rail leaves it
+VVA va 0 dc {vdd-0.08} ac 0
 IIB ib 0 1u
 IIB2 ib2 0 1u
-VVCM vcmsrc 0 {0.47*vdd}
-RVCM vcmsrc vcm 100k
+* VCM at VA/2 through the chip's DC source resistance (1.5 MOhm)
+VVCM vcmsrc 0 {(vdd-0.08)/2}
+RVCM vcmsrc vcm 1.5meg
 CVCM vcm 0 20p
-VDO dos 0 dc {0.47*vdd} ac 1
+VDO dos 0 dc {(vdd-0.08)/2} ac 1
 RDO dos do 20k
 
-XLIM vdd vdd 0 do vcm lo clk ib vdd vt_lim
+XLIM vdd va 0 do vcm lo clk ib va vt_lim
 XDG vdd 0 lo dg vt_degain
 XBUF vdd 0 dg act ib2 vt_buf
 CACT act 0 0.35p
@@ -19,9 +22,12 @@ CCLK clk 0 20f
 set num_threads=1
 op
 let lo_rest_v = v(lo) - v(vdd)/2
-let i_rest_ua = -1e6*i(vdd)
+let i_rest_ua = -1e6*(i(vdd) + i(vva))
+* VCM's offset from its source at rest: what leaks into it
+let vcm_rest_mv = 1e3*(v(vcm) - (v(vdd) - 0.08)/2)
 echo "lo_rest_v = $&lo_rest_v"
 echo "i_rest_ua = $&i_rest_ua"
+echo "vcm_rest_mv = $&vcm_rest_mv"
 ac lin 1 32768 32768
 let h = v(lo)/v(do)
 let gain_vv = mag(h)

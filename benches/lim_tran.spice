@@ -1,10 +1,13 @@
 * vt_lim large-signal edges
 .option rshunt=1e15
 VDD vdd 0 {vdd}
+* VA 80 mV under VDD, as the rail leaves it: a leak from the VDD domain into VCM shows
+VVA va 0 {vdd-0.08}
 IIB ib 0 1u
 IIB2 ib2 0 1u
-VVCM vcmsrc 0 {0.47*vdd}
-RVCM vcmsrc vcm 100k
+* VCM at VA/2 through the chip's DC source resistance (1.5 MOhm)
+VVCM vcmsrc 0 {(vdd-0.08)/2}
+RVCM vcmsrc vcm 1.5meg
 CVCM vcm 0 20p
 VDO dos 0 dc {0.47*vdd} sin({0.47*vdd} 0.3 32768 0 0 0)
 RDO dos do 20k
@@ -12,7 +15,7 @@ RDO dos do 20k
 * 0 V ammeters split the supply current by block (IB currents return through the IB diodes)
 VAL vdd vddl 0
 VAB vdd vddb 0
-XLIM vddl vddl 0 do vcm lo clk ib vddl vt_lim
+XLIM vddl va 0 do vcm lo clk ib va vt_lim
 XDG vddb 0 lo dg vt_degain
 XBUF vddb 0 dg act ib2 vt_buf
 CACT act 0 0.35p
@@ -20,7 +23,7 @@ CCLK clk 0 20f
 
 .control
 set num_threads=1
-save v(do) v(lo) v(act) v(clk) i(vdd) v(vdd) i(val) i(vab) v(vcm)
+save v(do) v(lo) v(act) v(clk) i(vdd) v(vdd) i(val) i(vab) i(vva) v(vcm)
 tran 20n 244.14u 0 20n
 let vd = v(vdd)[0]
 let vh = vd/2
@@ -55,10 +58,12 @@ let act_rise_ns = 1e9*(ar9 - ar1)
 let act_fall_ns = 1e9*(af1 - af9)
 let act_skew_ns = 1e9*((ar5 - tdr) - (af5 - tdf))
 meas tran iavg avg i(vdd) from=t0 to=t1
-let i_ua = -1e6*iavg
+meas tran iaav avg i(vva) from=t0 to=t1
+let i_ua = -1e6*(iavg + iaav)
 meas tran ilav avg i(val) from=t0 to=t1
 meas tran ibav avg i(vab) from=t0 to=t1
-let i_lim_ua = 1e6*ilav
+* the limiter's VDD and VA currents
+let i_lim_ua = 1e6*(ilav - iaav)
 let i_dgbuf_ua = 1e6*ibav
 meas tran cmax max v(clk) from=t0 to=t1
 meas tran cmin min v(clk) from=t0 to=t1
@@ -66,7 +71,10 @@ let clk_swing_v = cmax - cmin
 meas tran vcmax max v(vcm) from=t0 to=t1
 meas tran vcmin min v(vcm) from=t0 to=t1
 let vcm_pp_uv = 1e6*(vcmax - vcmin)
-let ivcm_na = 1e9*(vcmax - vcmin)/2*(1/100e3 + 2*3.141592653589793*32768*20e-12)
+let ivcm_na = 1e9*(vcmax - vcmin)/2*(1/1.5e6 + 2*3.141592653589793*32768*20e-12)
+* VCM's offset from its source over the measured cycles (a leak's DC part)
+meas tran vcavg avg v(vcm) from=t0 to=t1
+let vcm_off_mv = 1e3*(vcavg - (vd - 0.08)/2)
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 echo "lo_duty = $&lo_duty"
@@ -82,6 +90,7 @@ echo "i_dgbuf_ua = $&i_dgbuf_ua"
 echo "clk_swing_v = $&clk_swing_v"
 echo "vcm_pp_uv = $&vcm_pp_uv"
 echo "ivcm_na = $&ivcm_na"
+echo "vcm_off_mv = $&vcm_off_mv"
 wrdata lim_tran.txt v(do) v(lo) v(act) v(clk)
 .endc
 .end

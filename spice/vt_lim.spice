@@ -168,7 +168,7 @@ XDN   RDB  RD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 XDP   RDB  RD   VA  VA  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * snap: once RDB falls, RD goes to VA, one clean edge and no idle current; weak, XDD wins
 XDS   RD   RDB  VA  VA  sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* second inverter drives the two switch gates of VMF and RL and the level shift (~10 fF)
+* second inverter drives the eight switch gates of VMF, RL and RT (~15 fF)
 XEN   RSTD RDB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEP   RSTD RDB  VA  VA  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * soft release of I5 from VMF, RSTS: held low until RDB falls, then ~6 nA ramps it over CR at
@@ -197,19 +197,14 @@ XSM1  VMF  RSTD QM  QM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 XSM2  RL   RSTD QM  QM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- RL: LO in reset, VCM once released, as VMF's far side (within ~0.15 V of VMF: on VSS, the
 * pair's junctions, at 1 V, pulled VMF off the trip by 0.3 to 0.8 V at rest). LO reaches RL through a
-* T of two NMOS whose middle RT is parked on VSS once released: LO's leak ends in VSS, and only
-* XSLB's, from RT at 0 V, reaches VCM (pA)
-* level shift of RSTD to VDD, the only one: RLH high in reset, RSTV its complement.
-* RSTD sits 55 to 100 mV under VDD once released, so XHP is no lvt and L = 1 (pA)
-XHN   RLH  RSTD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHP   RLH  RSTD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGN   RSTV RLH  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGP   RSTV RLH  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* T on LO: NMOS, gates at VDD in reset, ~3 MOhm each at the trip at ss_cold; L = 1, off at Vgs = 0
-XSLA  LO   RLH  RT  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSLB  RT   RLH  RL  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XSR parks RT on VSS; at the release RSTV rises after RLH falls, so LO never meets VSS
-XSR   RT   RSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* T whose middle RT is parked on VSS once released: LO's leak ends in VSS, and only XSLB's, from RT
+* at 0 V, reaches VCM (pA). All four on RSTD: no level shift to VDD is needed
+* XSLA: pfet_01v8, no lvt, L = 1, well on VDD (LO reaches VDD); its gate at VA, 60 to 100 mV under
+* its source, leaves pA; ~0.2 GOhm at the trip at ss_cold in reset
+XSLA  LO   RSTD RT  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XSLB in RL's well, as the pairs: no biased junction on RL
+XSLB  RT   RSTD RL  RL  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSR   RT   RSTD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XSL2 parks RL on VCM; it turns on at RSTD ~ VCM + Vth, after the pairs and the T are off
 XSL2  RL   RSTD VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vt_lim
