@@ -130,8 +130,9 @@ XRK   VDD  VK   VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XCK   VSS  VK   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ---- power-on reset: while RSTB is low, each pseudo-resistor is shorted through its own well node,
 * so X, Y, the B nodes and VBL sit at VCM; switches in the pseudo-resistors' wells: no new junction
-* with a bias across it. pfet_01v8 0.42/0.5, not lvt: ~40 MOhm at VCM at ss_cold (X settles in
-* ~40 us), off by VA - VCM once released, so they pass fA where the lvt 0.42/0.35 passed nA
+* with a bias across it. pfet_01v8 0.42/0.5, not lvt, off by VA - VCM once released (0.3 pA a pair
+* at ff_hot). At ss_cold their Vsg = VCM sits near |Vth|: X settles only after ~0.8 ms, and VBL and
+* the B nodes not within the hold (open)
 XSX1  X    RSTB NPX NPX sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSX2  VCM  RSTB NPX NPX sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSY1  Y    RSTB NPY NPY sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -200,7 +201,8 @@ XSM2  RL   RSTD QM  QM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * T whose middle RT is parked on VSS once released: LO's leak ends in VSS, and only XSLB's, from RT
 * at 0 V, reaches VCM (pA). All four on RSTD: no level shift to VDD is needed
 * XSLA: pfet_01v8, no lvt, L = 1, well on VDD (LO reaches VDD); its gate at VA, 60 to 100 mV under
-* its source, leaves pA; ~0.2 GOhm at the trip at ss_cold in reset
+* its source, leaves pA. In reset its body effect leaves it ~0.45 GOhm at the trip at ss_cold,
+* too weak there to hold I5 at LO (open, as above)
 XSLA  LO   RSTD RT  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XSLB in RL's well, as the pairs: no biased junction on RL
 XSLB  RT   RSTD RL  RL  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
