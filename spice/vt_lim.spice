@@ -128,29 +128,30 @@ XPCO  CLK  CKS VK  VK  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 * supply's ripple; at tt VK sits ~40 mV below VDD and dips ~90 mV at each of CLK's edges
 XRK   VDD  VK   VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XCK   VSS  VK   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* ---- power-on reset: while RSTB is low, each pseudo-resistor is shorted through its own well node,
-* so X, Y, the B nodes and VBL sit at VCM; switches in the pseudo-resistors' wells: no new junction
-* with a bias across it. pfet_01v8 0.42/0.5, not lvt, off by VA - VCM once released (0.3 pA a pair
-* at ff_hot). At ss_cold their Vsg = VCM sits near |Vth|: X settles only after ~0.8 ms, and VBL and
-* the B nodes not within the hold (open)
-XSX1  X    RSTB NPX NPX sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2  VCM  RSTB NPX NPX sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSY1  Y    RSTB NPY NPY sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSY2  VCM  RSTB NPY NPY sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1XA B1X  RSTB Q1X Q1X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1XB VBL  RSTB Q1X Q1X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1YA B1Y  RSTB Q1Y Q1Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS1YB VBL  RSTB Q1Y Q1Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2XA B2X  RSTB Q2X Q2X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2XB VBL  RSTB Q2X Q2X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2YA B2Y  RSTB Q2Y Q2Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS2YB VBL  RSTB Q2Y Q2Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3XA B3X  RSTB Q3X Q3X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3XB VBL  RSTB Q3X Q3X sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3YA B3Y  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3YB VBL  RSTB Q3Y Q3Y sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSVA  VCM  RSTB QV  QV  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSVB  VBL  RSTB QV  QV  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- power-on reset: while RSTB is low, each pseudo-resistor is shorted through its own middle
+* node, so X, Y, the B nodes and VBL sit at VCM. nfet_01v8 0.42/0.5 on RSTL, each in its own p-well
+* on the middle node, the p-well in a deep n-well also on the middle node: no junction with a bias
+* across it, no body effect. At ss_cold they settle every node within 30 us of the ramp; pfet_01v8
+* 0.42/0.5 on RSTB, at Vsg = VCM ~ |Vth|, left VBL 135 mV and a B node 0.6 V off at the release.
+* Off at Vgs = -VCM once released (0.3 pA a pair at ff_hot with 0.3 V across)
+XSX1  X    RSTL NPX NPX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2  VCM  RSTL NPX NPX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSY1  Y    RSTL NPY NPY sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSY2  VCM  RSTL NPY NPY sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1XA B1X  RSTL Q1X Q1X sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1XB VBL  RSTL Q1X Q1X sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1YA B1Y  RSTL Q1Y Q1Y sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1YB VBL  RSTL Q1Y Q1Y sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2XA B2X  RSTL Q2X Q2X sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2XB VBL  RSTL Q2X Q2X sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2YA B2Y  RSTL Q2Y Q2Y sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2YB VBL  RSTL Q2Y Q2Y sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3XA B3X  RSTL Q3X Q3X sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3XB VBL  RSTL Q3X Q3X sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3YA B3Y  RSTL Q3Y Q3Y sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3YB VBL  RSTL Q3Y Q3Y sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSVA  VCM  RSTL QV  QV  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSVB  VBL  RSTL QV  QV  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- output stage's release, RSTD: RSTB delayed by 34 to 102 us (ff_hot to ss_cold), so the
 * inverter is reset to its trip with O5 already at its post-release level: the chain's own release
 * moves O5 by up to ~0.1 V within ~2 us, then O5 settles with tau ~40 us (ss_cold)
@@ -199,11 +200,12 @@ XSM2  RL   RSTD QM  QM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * ---- RL: LO in reset, VCM once released, as VMF's far side (within ~0.15 V of VMF: on VSS, the
 * pair's junctions, at 1 V, pulled VMF off the trip by 0.3 to 0.8 V at rest). LO reaches RL through a
 * T whose middle RT is parked on VSS once released: LO's leak ends in VSS, and only XSLB's, from RT
-* at 0 V, reaches VCM (pA). All four on RSTD: no level shift to VDD is needed
-* XSLA: pfet_01v8, no lvt, L = 1, well on VDD (LO reaches VDD); its gate at VA, 60 to 100 mV under
-* its source, leaves pA. In reset its body effect leaves it ~0.45 GOhm at the trip at ss_cold,
-* too weak there to hold I5 at LO (open, as above)
-XSLA  LO   RSTD RT  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* at 0 V, reaches VCM (pA). No level shift to VDD is needed
+* XSLA: nfet_01v8 on RDB (high until RSTD's release), in its own p-well on RT, the deep n-well on
+* VDD: no body effect, so it passes the trip at ss_cold (a pfet_01v8 with its well on VDD left I5
+* 0.78 V off LO); 4/0.5 holds I5 at the trip through the hold. Off at Vgs = 0 with LO at VDD it
+* passes 20 pA into RT, that is into VSS
+XSLA  LO   RDB  RT  RT  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XSLB in RL's well, as the pairs: no biased junction on RL
 XSLB  RT   RSTD RL  RL  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSR   RT   RSTD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
