@@ -22,16 +22,18 @@ set fa_m      3
 set pr_l      20     ;# XMRA, XMRB (4 x 7 = 28 units), XMA, XMB
 set pr_nf     4
 set pr_m      7
-set rg_w      0.42   ;# XRIN, XRIP, XSRA, XSRB
+set rg_w      0.42   ;# XRIN, XRIP, XRJN, XRJP, XSR
 set rg_l      0.5
 set ps_w      1      ;# XPRA, XPRB, XPRS
 set ps_l      1
-set sr_l      0.35
 set cq_w      20
 set cq_l      20
 set cq_nf     3
-set sw_l      0.15
-set swp_l     0.35   ;# lvt PMOS switches
+set sw_l      0.15   ;# TEST drivers
+set sws_l     0.5    ;# switches, regular Vt
+set s1n_w     2      ;# XS1N and XS3N, in the deep-nwell island
+set s3_w      1
+set s2_w      8      ;# XS2N, XS4N
 set res_w     0.35   ;# XRQ: 40 segments of 25 = 1000
 set res_seg   25
 set res_nx    40
@@ -104,6 +106,8 @@ set ycol [dict create L 0.0 R 0.0]
 set side L
 set gap 1.6
 set col_right 0.0
+set isl_right 0.0
+set isl_y0 0.0
 set ypend 0.0
 
 proc column {s} { global side; set side $s }
@@ -133,7 +137,7 @@ proc tap {tx0 tx1 ox y net} {
 
 # MOSFET: contact nets left to right, gate nets per finger, body net.
 proc mos {name gen w l nf m nets gates body {extra {}}} {
-    global colx ycol side gap col_right
+    global colx ycol side gap col_right isl_right
     set doverlap 1
     if {[dict exists $extra doverlap]} { set doverlap [dict get $extra doverlap] }
     set params [dict create w $w l $l nf $nf m $m topc 1 botc 0 guard 1]
@@ -200,6 +204,48 @@ proc mos {name gen w l nf m nets gates body {extra {}}} {
     set top [expr {max($cy1 + $oy, $gy_top + 0.6 + ([llength $gn] - 1) * 0.6 + 0.3)}]
     dict set ycol $side [expr {$top + $gap}]
     if {$side eq "L"} { set col_right [expr {max($col_right, $cx1 + $ox)}] }
+    set isl_right [expr {max($isl_right, $cx1 + $ox)}]
+}
+
+# Deep-nwell island in column R: its p-well holds the NMOS placed between island_begin and
+# island_end; an nwell ring on ringnet overlaps the deep nwell's edge 0.4 um out and 1.03 in.
+proc island_begin {} {
+    global ycol side isl_y0 isl_right
+    set isl_y0 [expr {[dict get $ycol $side] + 1.0}]
+    set isl_right 0.0
+    dict set ycol $side [expr {$isl_y0 + 1.03 + 1.0}]
+}
+
+proc island_end {ringnet} {
+    global ycol side isl_y0 isl_right colx gap
+    set x0 [expr {[dict get $colx $side] - 1.0 - 1.03}]
+    set x1 [expr {$isl_right + 1.0 + 1.03}]
+    set y0 $isl_y0
+    set y1 [expr {[dict get $ycol $side] - $gap + 1.0 + 1.03}]
+    rect dnwell $x0 $y0 $x1 $y1
+    rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x0 + 1.03}] [expr {$y1 + 0.4}]
+    rect nwell [expr {$x1 - 1.03}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+    rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y0 + 1.03}]
+    rect nwell [expr {$x0 - 0.4}] [expr {$y1 - 1.03}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+    # Tap the ring all round on its centre line.
+    set xa [expr {$x0 + 0.315}]
+    set xb [expr {$x1 - 0.315}]
+    set ya [expr {$y0 + 0.315}]
+    set yb [expr {$y1 - 0.315}]
+    foreach {u0 v0 u1 v1} [list $xa $ya $xa $yb  $xb $ya $xb $yb  $xa $ya $xb $ya  $xa $yb $xb $yb] {
+        rect nsd [expr {$u0 - 0.185}] [expr {$v0 - 0.185}] [expr {$u1 + 0.185}] [expr {$v1 + 0.185}]
+        rect li [expr {$u0 - 0.085}] [expr {$v0 - 0.085}] [expr {$u1 + 0.085}] [expr {$v1 + 0.085}]
+    }
+    foreach {u0 v0 u1 v1} [list $xa [expr {$ya + 0.3}] $xa [expr {$yb - 0.3}] \
+                               $xb [expr {$ya + 0.3}] $xb [expr {$yb - 0.3}] \
+                               [expr {$xa + 0.3}] $ya [expr {$xb - 0.3}] $ya \
+                               [expr {$xa + 0.3}] $yb [expr {$xb - 0.3}] $yb] {
+        rect nsc [expr {$u0 - 0.085}] [expr {$v0 - 0.085}] [expr {$u1 + 0.085}] [expr {$v1 + 0.085}]
+    }
+    mcon_pad $xa $ya
+    pin $ringnet $xa $ya
+    # Keep other nwells 4.5 um from the deep nwell.
+    dict set ycol $side [expr {$y1 + 4.6}]
 }
 
 # High-resistance poly: nx segments in series, both ends at the bottom. A resistor placed
@@ -287,7 +333,7 @@ puts "vt_ca: column L placed, [format %.1f [dict get $ycol L]] um high"
 # INN's lines at the channel's two edges, next to their pins, with quiet lines beside them;
 # PG's line between VDD's and IB's, which move with it
 set orderL {INN {} VCM QA GA PA IB VSS NBD VQ VDD GB X CAO}
-set orderR {CAO D1B D1A TAIL VSS VDD PG IB PM VQ QA PA CTP RM RSB RST TB TI TONE TEST {} SENSE VCM {} INN}
+set orderR {CAO D1B D1A TAIL VSS VDD PG IB PM VQ QA PA CTP RSH RSB RST TB TI TONE TEST {} SENSE VCM {} INN}
 set xt [dict create]
 set k 0
 foreach n $orderL {
@@ -310,10 +356,8 @@ mos i1n $N 0.42 $sw_l 1 1 {TB VSS} {TEST} VSS
 mos i1p $P 0.84 $sw_l 1 1 {TB VQ} {TEST} VQ
 mos i2n $N 0.42 $sw_l 1 1 {TI VSS} {TB} VSS
 mos i2p $P 0.84 $sw_l 1 1 {TI VQ} {TB} VQ
-mos s2n $NL 1 $sw_l 1 1 {CTP VCM} {TB} VSS
-mos s2p $PL 1 $swp_l 1 1 {CTP VCM} {TI} VQ
-mos s4n $NL 1 $sw_l 1 1 {CTP TONE} {TI} VSS
-mos s4p $PL 1 $swp_l 1 1 {CTP TONE} {TB} VQ
+mos s2n $N $s2_w $sws_l 1 1 {CTP VCM} {TB} VSS
+mos s4n $N $s2_w $sws_l 1 1 {CTP TONE} {TI} VSS
 
 # mirror: ABBA, dummies at both ends
 mos m3 $N $mir_w $mir_l 6 1 \
@@ -324,20 +368,19 @@ for {set j 0} {$j <= $m5_nf} {incr j} { lappend nets [expr {$j % 2 ? "VSS" : "CA
 mos m5 $N $m5_w $m5_l $m5_nf 1 $nets [lrepeat $m5_nf D1B] VSS
 mos m6 $PL $m6_w $pmos_l 2 1 {CAO VDD CAO} {PG PG} VDD
 
-# reset switches across CF, then the input pair and S1
-mos srb $PL $rg_w $sr_l 1 1 {RM CAO} {RSB} CAO
-mos sra $PL $rg_w $sr_l 1 1 {RM INN} {RSB} VCM
+# reset switch across CF; then the island, p-well on INN and ring on VCM: S1 and S3 (SENSE's
+# trunk stays short); then the input pair
+mos sr $N $rg_w $rg_l 1 1 {INN CAO} {RSH} VSS
+island_begin
+mos s1n $N $s1n_w $sws_l 1 1 {SENSE INN} {TB} INN
+mos s3n $N $s3_w $sws_l 1 1 {SENSE VCM} {TI} INN
+island_end VCM
 # input pair: finger pairs A B B A around shared tails, a dummy at each end
 mos m1 $PL $pair_w $pair_l 10 1 \
     {TAIL TAIL D1A TAIL D1B TAIL D1B TAIL D1A TAIL TAIL} \
     {TAIL INN INN VCM VCM VCM VCM INN INN TAIL} TAIL
-mos s1n $NL 1 $sw_l 1 1 {SENSE INN} {TB} VSS
-mos s1p $PL 1 $swp_l 1 1 {SENSE INN} {TI} VQ
-# S3 beside S1: SENSE's trunk stays short, clear of the rail's pins
-mos s3n $N 0.42 $sw_l 1 1 {SENSE VCM} {TI} VSS
-mos s3p $P 0.42 $sw_l 1 1 {SENSE VCM} {TB} VQ
 
-# tail, bias diode, PG's pseudo-resistor and the reset inverter
+# tail, bias diode, PG's pseudo-resistor and the reset inverters
 mos mt  $PL $mt_w $mt_l 2 1 {VDD TAIL VDD} {PG PG} VDD
 mos mb  $PL $mb_w $pmos_l 1 1 {IB VDD} {IB} VDD
 # pseudo-resistor and its reset switch, in wells on PM
@@ -346,6 +389,8 @@ mos prb $P $ps_w $ps_l 1 1 {PG PM} {PM} PM
 mos prs $P $ps_w $rg_l 1 1 {IB PG} {RSB} PM
 mos rin $N $rg_w $rg_l 1 1 {RSB VSS} {RST} VSS
 mos rip $P $rg_w $rg_l 1 1 {RSB VQ} {RST} VQ
+mos rjn $N $rg_w $rg_l 1 1 {RSH VSS} {RSB} VSS
+mos rjp $P $rg_w $rg_l 1 1 {RSH VQ} {RSB} VQ
 puts "vt_ca: column R placed, [format %.1f [dict get $ycol R]] um high"
 foreach n [dict keys $pins] {
     if {![dict exists $xt $n]} { error "net $n has no trunk" }
@@ -559,7 +604,8 @@ dict for {n list} $pins {
     }
     if {[dict exists $taps $n]} { lappend ys {*}[dict get $taps $n] }
     set ys [lsort -real $ys]
-    vwire m3 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.3
+    # A trunk of one pin still meets metal 3's minimum area.
+    vwire m3 $x [expr {[lindex $ys 0] - 0.2}] [expr {max([lindex $ys end] + 0.2, [lindex $ys 0] + 0.7)}] 0.3
     # Fill the notch between pads that nearly meet.
     foreach y_a [lrange $ys 0 end-1] y_b [lrange $ys 1 end] {
         if {$y_b - $y_a < 0.8} { vwire m3 $x $y_a $y_b 0.4 }

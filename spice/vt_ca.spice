@@ -72,30 +72,35 @@ XI1P  TB   TEST VQ   VQ   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 XI2N  TI   TB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P  TI   TB   VQ   VQ   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * minimum inverters: they drive a few fF of switch gates; 2:1 P:N for a mid-rail trip point
+* ---- switches: regular Vt, L = 0.5 (R5-7, R5-8). S1 and S3 sit in one deep-nwell island,
+* its p-well on INN and its deep nwell on VCM: no body effect, so 2 um passes at ss_cold what a
+* substrate NMOS needs 40 um for, and INN's junctions have almost no voltage across them
 * ---- S1: SENSE -> INN, on when TEST = 0
-XS1N  SENSE TB  INN  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1P  SENSE TI  INN  VQ   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ~10 kOhm at VCM: its pole with the 0.35 pF electrode is > 40 MHz, clear of the loop's
-* crossover; equal junctions to VSS and VDD at INN ~ VDD/2 cancel their gmin currents (DR6)
+XS1N  SENSE TB  INN  INN  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ~12 kOhm at ss_cold with VQ at 1.52 V: its pole with the 0.35 pF electrode ~36 MHz, clear of
+* the 3 to 6 MHz crossover; W no larger, since its gate carries VQ's ripple into CF
 * ---- S3: SENSE -> VCM, on when TEST = 1 (parks the electrode, DR7)
-XS3N  SENSE TI  VCM  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3P  SENSE TB  VCM  VQ   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum: only holds DC; its ~30 kOhm is far below 1/(w0 0.35 pF) = 14 MOhm
-* ---- S2: CTP -> VCM, on when TEST = 0
-XS2N  CTP  TB   VCM  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2P  CTP  TI   VCM  VQ   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CT then loads INN like a grounded cap; ~10 kOhm keeps its pole with CT above 50 MHz
+XS3N  SENSE TI  VCM  INN  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* only holds DC: ~30 kOhm is far below 1/(w0 0.35 pF) = 14 MOhm
+* ---- S2: CTP -> VCM, on when TEST = 0; substrate, as CTP follows TONE in TEST
+XS2N  CTP  TB   VCM  VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* CT then loads INN like a grounded cap; ~35 kOhm at ss_cold with its body effect, its pole
+* with CT ~23 MHz, against CT's 24 MOhm at f0
 * ---- S4: CTP -> TONE, on when TEST = 1
-XS4N  CTP  TI   TONE VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4P  CTP  TB   TONE VQ   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ~10 kOhm in series with CT: 0.02 deg and 1e-5 of gain at f0 (1/(w0 CT) = 24 MOhm)
-* ---- power-on reset: INN to CAO through two small series PMOS while RST is high; small, so
-* the release leaves about 1 fC on INN; INN's device in VCM's well like the pseudo-resistor's
+XS4N  CTP  TI   TONE VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* like S2: 0.08 deg at f0 in series with CT; off, a rail-tied TONE passes ~30 pA into CTP
+* ---- power-on reset: INN to CAO through one small NMOS while RST is high; small, so the release
+* leaves about 1 fC on INN
 XRIN  RSB  RST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRIP  RSB  RST  VQ   VQ   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* inverter on VQ: RSB faces INN through the switches' overlap and wiring, so it stays quiet
-XSRA  RM   RSB  INN  VCM  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRB  RM   RSB  CAO  CAO  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRJN  RSH  RSB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRJP  RSH  RSB  VQ   VQ   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two inverters on VQ: RSB and RSH face INN through the switches' overlap and wiring, so they
+* stay quiet
+XSR   INN  RSH  CAO  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* regular Vt: ~1.3 MOhm at ss_cold with RSH at VQ, so INN settles within a few us (regular PMOS
+* there were ~50 MOhm and took 300 us); off at Vgs <= -0.4 V once released, it passes ~0.3 pA
+* from INN at ff_hot, its junction's; no series pair, whose middle only leakage would define
 .ends vt_ca_net
 
 * ---------------------------------------------------------------------------------------------
