@@ -36,7 +36,7 @@ XPB   IB   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd
 * NMOS diode; nothing else loads NB, so the tail holds whatever the rise detector does
 * the lvt diode starves the tail before the loads starve (they have ~0.3 V more room, from NB
 * down to T1N), so the pair never pulls O1 down for want of load current: with no tail O1 sits at
-* VDD and LOK reads below; ~30 nA at VDD = 1.5 V, ss_cold, ~75 nA at 1.8 V, tt
+* VDD and LOK reads below
 XNBP  NBP  NBP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRNB  NBP  NB   VSS sky130_fd_pr__res_high_po w=0.35 l=12000
 XNB   NB   NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,8 +58,8 @@ XC1D  O1   D1   SD   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=
 * second stage: a copy of the load against three quarters of the tail, so it turns over with O1
 * ~50 mV under D1 (~0.3 mV at the pair, ~5 mV of V_REL), and reads below at the pair's balance;
 * below, O1 sits within ~40 mV of VDD
-* its supply U1 comes through two IB copies (~150 nA), so O1B stays low until the bias core runs
-* (VDD over ~1 V): under ~0.7 V the pair's pA cannot hold O1 against a ramp, and O1 sits at D1
+* its supply U1 comes through two IB copies (~150 nA), so O1B stays low until the bias core runs:
+* under ~0.6 V (ss_hot) the pair's pA cannot hold O1 against a ramp, and O1 sits at D1
 XC1P  U1   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1Q  U1   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRLG  U1   SG   VSS sky130_fd_pr__res_high_po w=0.35 l=8000
