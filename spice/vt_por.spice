@@ -3,9 +3,9 @@
 * ---- supply divider to P
 * V_REL = (1 + RT/RSH) (Vbe + I R1) + RT (I1 + I2); every resistor res_high_po w = 0.35, ~1 MOhm
 * a mm, so V_REL rests on ratios only; R1 and RSH set it flat from -40 to 85 C; RTB centres it
-* at 1.50 V on the 10 ms ramp, the comparator's delay included (~10 mV over a static reading)
+* at ~1.50 V on the 10 ms ramp, the comparator's delay included (~13 mV over the 40 V/s reading)
 XRTA  VDD  T1   VSS sky130_fd_pr__res_high_po w=0.35 l=330
-XRTB  T1   P    VSS sky130_fd_pr__res_high_po w=0.35 l=1358
+XRTB  T1   P    VSS sky130_fd_pr__res_high_po w=0.35 l=1290
 * hysteresis: RTA shorted once released, so a brown-out trips 80 to 100 mV lower
 XSH   T1   RST  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRSH  P    VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=9190
@@ -49,10 +49,10 @@ XC1B  O1   X2   T1N  VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32
 * tail: two fifths of NB
 XC1T  T1N  NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * loads: lvt, working from VDD = 0.6 V; small, so that D1 settles on the pair's few nA after a
-* ramp; their ~1.2 mV of offset (weak inversion) would count in full, so ~7 MOhm in each source
-* (gm Rs ~3) cuts it by four
-XRLC  VDD  SC   VSS sky130_fd_pr__res_high_po w=0.35 l=8000
-XRLD  VDD  SD   VSS sky130_fd_pr__res_high_po w=0.35 l=8000
+* ramp; their ~2 mV of offset (weak inversion) would count in full, so ~22 MOhm in each source
+* (gm Rs ~7) cuts it by eight; with 7 MOhm V_REL spread 18 mV (sigma) in 30 samples
+XRLC  VDD  SC   VSS sky130_fd_pr__res_high_po w=0.35 l=24000
+XRLD  VDD  SD   VSS sky130_fd_pr__res_high_po w=0.35 l=24000
 XC1C  D1   D1   SC   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1D  O1   D1   SD   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * second stage: a copy of the load against three quarters of the tail, so it turns over with O1
@@ -62,7 +62,7 @@ XC1D  O1   D1   SD   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=
 * under ~0.6 V (ss_hot) the pair's pA cannot hold O1 against a ramp, and O1 sits at D1
 XC1P  U1   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1Q  U1   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRLG  U1   SG   VSS sky130_fd_pr__res_high_po w=0.35 l=8000
+XRLG  U1   SG   VSS sky130_fd_pr__res_high_po w=0.35 l=24000
 XC1G  O1B  O1   SG   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sink: three tenths of NB
 XC1F  O1B  NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
