@@ -3,9 +3,9 @@
 * ---- supply divider to P
 * V_REL = (1 + RT/RSH) (Vbe + I R1) + RT (I1 + I2); every resistor res_high_po w = 0.35, ~1 MOhm
 * a mm, so V_REL rests on ratios only; R1 and RSH set it flat from -40 to 85 C; RTB centres it
-* at ~1.50 V on the 10 ms ramp, the comparator's delay included (~13 mV over the 40 V/s reading)
+* at ~1.50 V on the 10 ms ramp, the comparator's delay included (~10 mV over the 40 V/s reading)
 XRTA  VDD  T1   VSS sky130_fd_pr__res_high_po w=0.35 l=330
-XRTB  T1   P    VSS sky130_fd_pr__res_high_po w=0.35 l=1290
+XRTB  T1   P    VSS sky130_fd_pr__res_high_po w=0.35 l=1400
 * hysteresis: RTA shorted once released, so a brown-out trips 80 to 100 mV lower
 XSH   T1   RST  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRSH  P    VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=9190
@@ -55,14 +55,15 @@ XRLC  VDD  SC   VSS sky130_fd_pr__res_high_po w=0.35 l=24000
 XRLD  VDD  SD   VSS sky130_fd_pr__res_high_po w=0.35 l=24000
 XC1C  D1   D1   SC   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1D  O1   D1   SD   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* second stage: a copy of the load against three quarters of the tail, so it turns over with O1
-* ~50 mV under D1 (~0.3 mV at the pair, ~5 mV of V_REL), and reads below at the pair's balance;
-* below, O1 sits within ~40 mV of VDD
+* second stage: the load's device against three quarters of the tail, with a third of the load's
+* source resistor, so it turns over near the pair's balance and reads below at balance; with the
+* full 22 MOhm O1B stood mid-rail at ff_hot and the inverter drew ~0.5 uA; below, O1 sits within
+* ~40 mV of VDD
 * its supply U1 comes through two IB copies (~150 nA), so O1B stays low until the bias core runs:
 * under ~0.6 V (ss_hot) the pair's pA cannot hold O1 against a ramp, and O1 sits at D1
 XC1P  U1   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1Q  U1   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRLG  U1   SG   VSS sky130_fd_pr__res_high_po w=0.35 l=24000
+XRLG  U1   SG   VSS sky130_fd_pr__res_high_po w=0.35 l=8000
 XC1G  O1B  O1   SG   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sink: three tenths of NB
 XC1F  O1B  NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
