@@ -5,6 +5,8 @@
 * power-on reset and leaves the chip in reset for the analysis that follows.
 .nodeset v(xdut.vcm)={0.47*vdd} v(xdut.rst)=0 v(xdut.rstb)={0.957*vdd}
 .nodeset v(xdut.xpor.lok)={vdd} v(xdut.xpor.set)={vdd} v(xdut.xpor.rsti)=0
+.nodeset v(xdut.xpor.o1b)={vdd} v(xdut.xpor.lb)=0 v(xdut.xpor.u1)={vdd}
+.nodeset v(xdut.xpor.s)={0.69*vdd} v(xdut.xpor.rft)={0.69*vdd} v(xdut.xpor.o2)=0.3
 .nodeset v(xdut.xlim.rstd)={0.957*vdd} v(xdut.xlim.rsts)={0.957*vdd} v(xdut.xlim.rd)={0.957*vdd}
 .nodeset v(xdut.xlim.rdb)=0 v(xdut.xlim.rstl)=0
 .nodeset v(xdut.xlim.i5)={0.51*vdd} v(xdut.xlim.vmf)={0.51*vdd}
