@@ -136,6 +136,30 @@ all are schematic (transistor netlists with estimated wire loads) unless a note 
   high, so PG starts at IB. At release PG lands about 0.8 mV off IB (the switch's charge), about
   3 % of the current, and that error decays over 0.2 to 2 s.
 
+- **Reset switches on high-impedance nodes are regular-threshold NMOS in their own p-wells**
+  (R5-1, R5-7, R5-8). The plan asks for no low-threshold PMOS and no minimum-length device as a
+  switch on such a node; a regular PMOS at VCM's level is too weak at ss_cold (its gate drive is
+  VCM, about its threshold: 40 MOhm to 8.7 GOhm). So the limiter's pseudo-resistor shorts, vt_ca's
+  S1 and S3 and its reset across CF are nfet_01v8 of L = 0.5 um, each in a p-well on its own node
+  (vt_lim: the pseudo-resistor's middle node; vt_ca: one deep-nwell island with its p-well on INN
+  and the deep nwell on VCM), so no junction on the node carries a bias. S2 and S4, which face
+  TONE, stay in the substrate: in TEST, CTP follows TONE, and an island junction would be forward
+  biased by a tone far below VCM. S1P, S2P, S3P and S4P are gone. vt_lim is still a schematic, and
+  its switches will need one deep nwell each when it is drawn.
+- **LO reaches the output stage's reset through a T whose middle is parked on VSS** (vt_lim). RL
+  must stay on VCM once released, as VMF's far side, but LO swings to VDD: an NMOS from LO to RT
+  (in its own p-well on RT, gate on RDB), a PMOS from RT to RL, and an NMOS that parks RT on VSS
+  once released. LO's leak ends in VSS.
+- **vt_por's level comparator has its own bias branch** (R5-2): an lvt diode and about 11 MOhm
+  into an NMOS diode, NB, from VDD alone. The rise detector's divider foot NL now biases only the
+  rise comparator, so LOK's transmission gate can no longer starve the level comparator. A
+  second stage on two copies of IB and two inverters on VDD drive LOK, so LOK stays low until the
+  bias core runs.
+- **Every operating point is checked for the released state** (R5-3, R5-10). benches/released.spice
+  solves the operating point with ngspice's transient fallback switched off (`optran 1 1 1 0 0 0`),
+  prints the state and lets the bench run only from the released chip (README, Benches). loopgain
+  solves its operating point at reltol 1e-3 with KLU (design failures below).
+
 ## Design failures
 
 - **Long, narrow start-up PMOS fails the model's checks at ss** (vt_bias). A 0.42 x 20 um
@@ -440,6 +464,84 @@ with vt_ca extracted, before the sign-off run that the README names.
 - **The displacement-release deck stopped at its first step** (DR1). KLU failed with 1330 V held
   across Cm through the operating point. Fix: the release_x deck runs without KLU, and its
   displacement run lasts 12 ms, since CAO takes 1.5 to 5.6 ms to return to its window.
+
+### Fifth stage: the release's remainder
+
+Figures name their run: scratch runs are `signoff sim` of the project's benches at one corner
+with vt_ca extracted, on the circuits of this stage before the sign-off run that the README names.
+
+- **A VDD-level node leaked into VCM** (R5-1, R5-7). vt_lim's XSL1, pfet_01v8_lvt 0.42 x 0.35 um
+  from LO to RL with its gate at VA, passed 481 nA at ff_hot in a DC run of that one device, and
+  XSL2 carried it to VCM: VCM sat 176 mV over its rest with 84 mV p-p a cycle, and LO rose 7 times
+  a cycle (tone bench, ff_hot). At tt the same leak, about 3 nA on average, held VCM 4.6 mV over
+  its rest (freq bench): no bench had printed it. Fix: the T above; the freq bench now reads VCM's
+  offset -0.08 mV and 0.50 mV p-p at tt. Attempts on the way, each failed:
+  1. RL parked on VSS: the XSM pair's junctions, 1 V across them, outweighed the TOhm
+     pseudo-resistors; LO at rest sat 0.63 V off VDD/2, and the limiter's gain at tt fell from 812
+     to 104 (lim_ac).
+  2. An NMOS T with gates shifted to VDD by two inverters met the VCM and ripple rows, but the
+     operating point at ss_cold fell back in 28 of 30 loopgain samples.
+  3. A PMOS T and pfet_01v8 pseudo-resistor switches: at ss_cold X took 0.8 ms to settle, VBL sat
+     135 mV off at the release, and the power-on start did not reach 10 nm within 6 ms.
+- **The TONE pin leaked into VCM** (R5-8). vt_ca's S4P, pfet_01v8_lvt 1 x 0.35 um, passed 416 nA
+  at ff_hot with TONE tied to VDD, and VCM rose 806 mV (an operating point of the extracted core).
+  Fix: S4P removed, S2 and S4 nfet_01v8 8 x 0.5 um (35 kOhm, a pole with CT at 23 MHz). VCM now
+  moves at most 0.044 mV with TONE anywhere from VSS to VDD at the five corners. Attempts on the
+  way: regular PMOS reset switches across CF took 300 us to settle a 400 mV kick at ss_cold; two
+  NMOS in series left their middle near 0.09 V and leaked 4.3 pA into INN (CAO 7.5 mV off at
+  ff_hot); a substrate NMOS for S1 had about 250 kOhm at ss_cold from body effect, a pole near
+  2 MHz that cost 0.43 deg of the CA's phase (the deep-nwell island cures both).
+- **Leakage sums at ff_hot** (1.98 V, 85 C; DC runs of each off device alone, gate at its driven
+  level, drain at its worst level; TEST low). Budget: a 1 mV move, about 0.6 nA for VCM.
+
+  | node | what its off devices pass | its move |
+  |---|---|---|
+  | VCM | vt_lim 5.4 pA (XSLB from RT at 0 V 1.3 pA, XSL2's junctions 2.5 pA, the reset pairs about 0.5 pA each, symmetric); vt_ca 57 pA (TONE at VDD) to 87 pA (TONE at VSS), mostly the island's deep nwell to the substrate (46 pA) and S4N (3.5 to 33 pA); vt_diff's reset pair, regular Vt, off by VA - VCM | under 0.15 mV on 1.5 MOhm |
+  | X, Y, B1X to B3Y, VBL | the reset pair at +-0.3 V: +-0.54 pA, symmetric; rectified part under 0.001 pA | under 0.2 mV |
+  | I5, VMF | XSI pair +-0.72 pA, symmetric; XSM pair to RL 0.42 pA | VMF about 40 mV on about 90 GOhm at rest, as before, inside the inverter's loop |
+  | INN | S3N +-0.15 pA, the reset NMOS 0.28 pA, the island's well +-0.30 pA | CAO 0.74 mV through 2.6 GOhm |
+  | CTP | S4N 3.5 to 33 pA, S2N's junctions 7 pA, into VCM through S2 | under 1 uV |
+  | PG | XPRS +-0.11 pA | 0.11 mV |
+  | vt_por's S, RFT, T1 | XTGN 5 pA, XTGP 4.5 pA, XSD 3.5 pA, XSH 0.56 pA | against its comparators' 10 nA sinks |
+
+  The old XSL1 passed 481 nA and S4P 416 nA in the same runs.
+- **The level detector read "above" at 1.2 V and oscillated** (R5-2). Cause: the comparators'
+  tails hung from NL, which LOK's own transmission gate loaded. Fix: the level comparator's own
+  bias (above). Failures on the way: a regular PMOS output stage on lvt loads raised V_REL by
+  44 mV (a comparator gain of 200 needed 2.5 mV of input); regular PMOS loads starved under about
+  1.1 V and LOK read high from 1.0 to 1.15 V; large lvt loads on a small O1 let D1 ride up with a
+  1.3 V/ms ramp and LOK pulsed at 0.57 to 0.68 V; at ss_hot under 0.6 V the comparator could not
+  follow a ramp until its second stage was fed from IB; load source resistors of 7 MOhm spread
+  V_REL by 18 mV sigma at tt (22 MOhm: 9.9 mV over 20 samples); a 22 MOhm source resistor in the
+  second stage left O1B mid-rail at ff_hot and drew 1.5 uA. vrel on the final circuit at tt and
+  ff_hot: V_REL 1.497 and 1.493 V at 40 V/s, re-fire 1.404 and 1.394 V, h 93 and 99 mV, no LOK edge
+  on any plateau, RST held; 1.506 and 1.500 V on the 10 ms ramp.
+- **Operating points fell back to ngspice's transient one** (R5-3). With the transient fallback
+  switched off, a sample whose operating point Newton's method cannot find is an error and prints
+  no figure; the released-state check catches a chip in reset or a latched stage. The loopgain
+  run with 30 samples at every corner then showed the circuit's own difficulty at the operating
+  point (signoff's ngspice start-up file selects HSPICE compatibility, in which Newton's method
+  alone did not converge even at the nominal ss_cold; gmin and source stepping did). Attempts:
+  1. 10000 Newton iterations: the first operating point converged, but the .ac's own operating
+     point, solved again from it, gave a small-signal chain 80 dB down with the same node voltages
+     to 2 mV (nominal ss_cold). Reverted.
+  2. gmin 1e-15 S: Newton failed at tt, and I5 sat 22 mV off VMF in most ss_cold samples. Reverted.
+  3. reltol 1e-3 with KLU for loopgain's operating point (SPICE's default reltol; the .ac figures
+     move under 0.01 dB at the nominal corners): 12 failing samples of 150 before, 4 after with
+     the limiter of this stage, and 2 (ff_cold samples 7 and 9) with vt_por's final circuit. Those
+     two stay listed in signoff/pending.
+  Nodesets for vt_por's second stage, inverters and rise detector made no difference to the count,
+  and stay as guesses of the released state.
+- **VCM passed the supply at 0.1 MHz** (R4-10, listed). VCM's two RC poles at 16 and 8 kHz left
+  2.8 mV/V of VDD on VCM at 0.1 MHz, where the rail passes about half of it, and the charge
+  amplifier returned it to DO as 13.8 mV/V at tt (psrr). Attempt 1 of this stage: both poles three
+  times lower (60 pF of NMOS gate each): DO 5.4 / 4.9 / 6.4 mV/V at tt / ss_cold / ff_hot, at
+  1 MHz 1.5 to 2.1 mV/V (was 0.66 at tt: VCM's share had partly cancelled the charge amplifier's
+  own). What remains is the charge amplifier's own transfer from VA; it stays listed.
+- **The power-on benches took most of CI's time** (R5-11). Each simulated the whole ramp and the
+  reset at a 100 ns step. The growth figure reads no period, so they now run at 500 ns: poweron at
+  tt 2.2634 against 2.2599 ms, 21 s against 50 s; poweron_slow at tt 1.137 against 1.157 ms,
+  60 CPU-s against 280.
 
 ### The model (model/viotick.va)
 
