@@ -4,7 +4,8 @@ Viotick design review
 This table holds every finding of Viotick's design reviews: the review of the plan (DR1 to
 DR11), the second review of the plan (R2-1 and R2-2), the review of the first circuit (R3-1
 to R3-15), what the third stage's own runs found (N1 and N2), and the review of the first release
-candidate with its plan change (R4-1 to R4-10). For each you find the failing case, its severity, the fix or the reason for none, the
+candidate with its plan change (R4-1 to R4-10), and the review of the release's first landing
+(R5-1 to R5-11). For each you find the failing case, its severity, the fix or the reason for none, the
 test or run that shows it closed with its result, and its state. The sign-off run is
 ``signoff run signoff/viotick.toml`` (the README names its date and commit). The review run is
 ``make review``, each step recorded in runs/review-STEP.md (runs/review-results.md holds the first
@@ -344,3 +345,84 @@ unless the row says schematic.
      - DO at most 6 mV/V at every ripple frequency, CAO at most 0.25 mV/V
      - psrr at five corners (runs/review-blocks.md); the review row supply_transfer is 6 mV/V
      - closed at 0.3 to 10 MHz; 0.1 MHz listed (signoff/pending)
+   * - R5-1
+     - A VDD-level node leaks into VCM at ff_hot, and the chain chatters (XSL1, lvt, 365 to 481 nA)
+     - high
+     - LO reaches the output stage's reset only through a T whose middle is parked on VSS;
+       every switch on a high-impedance node of vt_lim regular Vt, L = 0.5 um (design notes)
+     - freq rows vcm_rest, vcm_operation, vcm_ripple and lo_single_rise at every corner; ripple
+       and startup at ff_hot (sign-off run, README); tone bench at ff_hot
+     - closed
+   * - R5-2
+     - The level detector reads "above V_REL" far below it and oscillates on a stalled supply
+     - high
+     - the level comparator on its own bias branch from VDD, a second stage on IB and inverters
+       to LOK; the rise detector's divider biases only the rise comparator
+     - review bench vrel (schematic, scratch runs of the final vt_por): no LOK edge on the
+       plateaus at 1.2, 1.3 and 1.4 V and from above, RST held, at tt and ff_hot; the earlier
+       revision at five corners and 20 samples at tt; ss_cold, ss_hot, ff_cold and 30 samples of
+       the final circuit not run
+     - closed at tt and ff_hot; the other corners not rerun on the final circuit
+   * - R5-3
+     - Operating points fall back to ngspice's transient one, and benches report a chip in reset
+     - high
+     - benches/released.spice: the transient fallback off, a released-state check before every
+       analysis, released guesses for vt_por and the limiter; loopgain at reltol 1e-3 with KLU
+     - loop rows with 30 samples at every corner (sign-off run): 148 of 150 samples reach the
+       released state; ff_cold samples 7 and 9 find no operating point
+     - open: the two samples listed (signoff/pending) after three recorded attempts
+   * - R5-4
+     - CI takes 55 minutes against 30
+     - medium
+     - R5-1 first; the power-on benches at a 500 ns step
+     - the clean-clone CI run's time (README)
+     - see the README's time table
+   * - R5-5
+     - A review row is marked closed that is not, and the README holds two results tables
+     - low
+     - the plots drawn again from the closing run; one results table from it
+     - reading doc/img and the README
+     - closed
+   * - R5-6
+     - V_REL on the chip sits 25 mV above the block bench
+     - medium
+     - the oscillation of R5-2 removed
+     - poweron_slow's power_on_level at every corner (sign-off run) against vrel's 10 ms ramp
+       (1.500 to 1.506 V at tt and ff_hot, scratch)
+     - closed
+   * - R5-7
+     - Raising XSL1's gate to VDD would not end R5-1's leak
+     - high
+     - no low-threshold PMOS and no minimum-length device as a switch on a high-impedance node
+       of vt_lim, vt_ca, vt_diff or vt_por; each off device proved by a DC run at ff_hot
+     - the leakage sums in doc/design-notes.md; the VCM rows at five corners
+     - closed
+   * - R5-8
+     - The TONE pin leaks into VCM while TEST is low (S4P, 411 to 416 nA at ff_hot)
+     - high
+     - S4P removed, S2 and S4 regular-Vt NMOS; S1, S3 and the reset across CF NMOS in a deep-nwell
+       island on INN; vt_ca redrawn
+     - tone bench, rows tone_vcm_rest, tone_vcm_operation, tone_vcm_ripple and
+       tone_lo_single_rise at ff_hot with TONE tied to VSS and to VDD (sign-off run);
+       vt_ca.toml SIGNOFF PASS
+     - closed
+   * - R5-9
+     - "LOK below V_REL, rising and falling" contradicts the brown-out hysteresis
+     - medium
+     - LOK reads below under V_REL until the first release and under V_REL - h after it
+     - vrel prints V_REL, the re-fire level and h (h 93 and 99 mV at tt and ff_hot, scratch)
+     - closed at tt and ff_hot
+   * - R5-10
+     - "No fallback note in the CI log" is not enough
+     - medium
+     - every operating-point bench prints its state and runs its analysis only from the released
+       state; loopgain at the fast and slow NMOS and PMOS crossings at 1.62 V
+     - the op_* figures of every chip bench (sign-off run); make crossings (not run in this
+       stage)
+     - closed in the benches; the crossings' run not made
+   * - R5-11
+     - Mending R5-1 cannot bring CI within 30 minutes on its own
+     - medium
+     - the power-on runs at a 500 ns step, ending at 10 nm
+     - the clean-clone CI run's time and the power-on runs' CPU time (README)
+     - see the README's time table
