@@ -191,10 +191,11 @@ bench stops when the displacement first reaches 0.45 um.
 
 ![vt_ca layout](doc/img/vt_ca_layout.png)
 
-vt_ca is 149.1 x 151.6 um (22,604 um2). layout/vt_ca.tcl places the kit's device generators in two
+vt_ca is 149.1 x 158.7 um (23,669 um2). layout/vt_ca.tcl places the kit's device generators in two
 columns around a channel of vertical lines: the wide devices on the left, with CF and CT above
 them as four 5 x 5 um MIM units each in one common-centroid array inside a ring of dummy units;
-the small devices on the right. The OTA's input pair is one 10-finger device in A B B A order with
+the small devices on the right, where S1, S3 and the reset across CF sit in one deep-nwell
+island whose p-well is INN. The OTA's input pair is one 10-finger device in A B B A order with
 a dummy at each end, and its mirror is interdigitated. INN runs on metal 5 over the array and is
 kept away from CAO and the TEST lines; its extracted wiring is about 52 fF. `make gds` builds
 build/gds/vt_ca.gds (never committed), and `make layout-png` draws the picture.

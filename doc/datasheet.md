@@ -159,7 +159,7 @@ error of 1/(f0 T): about 30 ppm at 1 s.
 
 ## Layout
 
-The charge amplifier vt_ca is drawn (layout/vt_ca.tcl), 149.1 x 151.6 um (22,604 um2). Its input
+The charge amplifier vt_ca is drawn (layout/vt_ca.tcl), 149.1 x 158.7 um (23,669 um2). Its input
 pair is common-centroid with dummies, its mirror is interdigitated, and CF and CT are four 5 x 5 um
 MIM units each in one common-centroid array inside a dummy ring. The other blocks are schematics.
 The analog rail's decoupling, about 820 pF of stacked MOS and MIM, is the largest area of the IP
