@@ -13,6 +13,10 @@ XRES act sense rot xm vt_resonator x0=1.0e-6
 XDUT vdd 0 sense act tone test clk viotick
 * first guesses for the released, running chip, and a check of its state
 .include $ROOT/benches/released.spice
+* the operating point at SPICE's default reltol: at 1e-4 Newton's method, with gmin and source
+* stepping, does not settle at ff_cold with the sparse solver that .noise needs; the run counts
+* edges and reads no period
+.option reltol=1e-3
 
 * tester: TEST low, TONE at VCM's level, the counter's clock load
 VTST tst 0 0
