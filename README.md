@@ -306,7 +306,9 @@ never starts fails the row.
 
 The bench resonator (benches/resonator.spice) is a Butterworth-Van Dyke two-port with ports ACT,
 SENSE, ROT and XM. v(XM) is the displacement in um. Its parameters are x0 (the release swing in
-m), rmscale (multiplies Rm) and rmfix (Rm in Ohm, or 0 to follow the run's temperature). The
+m), rmscale (multiplies Rm) and rmfix (Rm in Ohm, or 0 to follow the run's temperature). Cm is a
+capacitance multiplier, so no node of the motional branch carries hundreds of volts for a
+simulator's node shunt to load. The
 electrodes are 0.3 pF each to the rotor, which the benches bias at 5 V. vt_twin XM is the twin.
 
 ## Sign-off

@@ -532,6 +532,18 @@ with vt_ca extracted, on the circuits of this stage before the sign-off run that
      two stay listed in signoff/pending.
   Nodesets for vt_por's second stage, inverters and rise detector made no difference to the count,
   and stay as guesses of the released state.
+- **The resonator rang down at ff_cold with a Q near 16** (a clean-clone run of this stage's
+  circuit: freq held 50 cycles, the model bench read 14631 % against the transistors). With the
+  transient fallback off, the chip's operating point at ff_cold is reached only through source
+  stepping, which leaves ngspice's 1e-12 S from each node to ground; the resonator's node between
+  Lm and Cm carries 665 V per um, so that shunt alone dissipates about 100 times Rm's loss, and the
+  twin rang down with it. The same had been seen at review (R5-3) after the transient fallback.
+  Fix: Cm in the bench resonator and its twin is a capacitance multiplier (the branch current into
+  1e4 Cm, its voltage times 1e4), so no node of the motional branch that a shunt can load carries
+  more than a few volts; the twin's ring-down test holds Q and f0 at -40, 27 and 85 C, freq at
+  ff_cold reads +9.8 ppm over 200 cycles and the model 1.6 %. chatter's operating point at ff_cold,
+  without KLU (its .noise), was not found at reltol 1e-4; it runs at 1e-3, as it counts edges and
+  reads no period.
 - **VCM passed the supply at 0.1 MHz** (R4-10, listed). VCM's two RC poles at 16 and 8 kHz left
   2.8 mV/V of VDD on VCM at 0.1 MHz, where the rail passes about half of it, and the charge
   amplifier returned it to DO as 13.8 mV/V at tt (psrr). Attempt 1 of this stage: both poles three
