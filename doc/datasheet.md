@@ -123,12 +123,17 @@ that rises slower than about 25 ms to 1.98 V is released about 1.2 ms after it p
 
 | quantity | min | typical | max | bench, netlist |
 |---|---|---|---|---|
-| release level V_REL, slow ramp | 1.488 V | 1.502 V | 1.509 V | vrel, schematic (review run) |
-| V_REL, 30 seeds at tt | 1.4925 V | | 1.5157 V | vrel, schematic (review run) |
-| re-fire level | 1.400 V | 1.409 V | 1.422 V | vrel, schematic (review run) |
-| release after a 10 us ramp | 1.11 ms | 1.31 ms | 1.51 ms | vrel, schematic (review run) |
-| release after the end of a 10 ms ramp | 0.17 ms | 0.32 ms | 1.00 ms | vrel, schematic (review run) |
-| vt_por's current | 0.49 uA | 0.66 uA | 0.86 uA | vrel, schematic (review run) |
+| release level V_REL, ramp of 40 V/s | 1.493 V (ff_hot) | 1.497 V | | vrel, schematic (review bench, tt and ff_hot) |
+| V_REL on a 10 ms ramp | 1.500 V (ff_hot) | 1.506 V | | vrel, schematic (review bench, tt and ff_hot) |
+| V_REL, 20 seeds at tt, ramp of 40 V/s | 1.472 V | sigma 9.9 mV | 1.511 V | vrel, schematic (review bench, the revision before the last) |
+| re-fire level | 1.394 V (ff_hot) | 1.404 V | | vrel, schematic (review bench) |
+| hysteresis h | | 93 mV | 99 mV (ff_hot) | vrel, schematic (review bench) |
+| vt_por's current | | 0.72 uA | 0.98 uA (ff_hot) | vrel, schematic (review bench) |
+
+On a supply that stalls under V_REL (plateaus of 5 ms at 1.2, 1.3 and 1.4 V, and one 20 mV under
+the re-fire level approached from above), LOK does not move and RST holds; from VDD = 0.1 V up
+LOK reads low until VDD passes V_REL. The sign-off run's power-on rows, from the whole chip, are
+in the README.
 
 ## Using TEST mode
 
