@@ -207,13 +207,11 @@ These rows are open. Each stays in signoff/pending with its best figure until it
 
 | item | best figure | what is being done |
 |---|---|---|
-| period deviation under the supply ripple (<= 50 ns), and its stretch (<= 20 ns) | met at tt, ss_cold, ss_hot and ff_cold (18.7 to 26.1 ns); ff_hot 862 ns (scratch run) | the limiter's output stage at ff_hot after this stage's reset changes |
-| LO and ACT toggle more than once at a crossing under noise | CLK is clean; LO rises more than once a cycle at every corner | the quiet chain, the next stage of work |
-| start-up from 0.2 um at ff_hot | met at the other corners (127 to 178 cycles); the ff_hot run did not finish in 30 minutes (CI run of commit a267718) | with the ff_hot output stage |
-| loop gain and phase, 30 mismatch samples a corner | 149 of 150 samples meet both; ss_cold sample 29's operating point fell back to ngspice's transient one, with the chip in reset (CI run of commit a267718) | operating-point guesses that reach every sample |
-| recovery after a brown-out | back within 1.9 ms at tt; at ff_hot no regrowth within 7 ms (review bench brownout, scratch runs) | with the ff_hot output stage |
-| re-centring of CAO and of the output inverter after a supply step | CAO's mean 276 mV off VCM, back over 4 to 6 ms (supplystep, scratch run at tt) | a filtered DC path from CAO to INN |
-| supply transfer to DO at 0.1 MHz (budget 6 mV/V) | 11.5 to 17.7 mV/V; 2.3 to 3.5 at 0.3 MHz (psrr, review run) | VCM's filter or the rail's R C |
+| loop gain and phase, 30 mismatch samples a corner | ff_cold samples 7 and 9 find no operating point by Newton's method (scratch run of this stage); every other sample meets both | a released-state guess for the limiter's T and the pseudo-resistors' middle nodes |
+| LO and ACT toggle more than once at a crossing under noise | CLK is clean; LO rises 27 (tt) to 35 (ff_cold) times more than once in 17 cycles (chatter) | the quiet chain, the next stage of work |
+| recovery after a brown-out at ff_hot | RST fires and the oscillation never stops, but the envelope regrows 1.25 nm/ms near its x_ss and misses the bench's 10 nm within 5 ms; tt 1.47 ms (review bench brownout) | a regrowth figure that suits a swing near x_ss |
+| re-centring of CAO and of the output inverter after a supply step | CAO's mean 276 mV off VCM, back over 4 to 6 ms (supplystep, scratch run at tt, earlier circuit) | a filtered DC path from CAO to INN |
+| supply transfer to DO at 0.1 MHz (budget 6 mV/V) | 4.9 to 6.4 mV/V at tt, ss_cold and ff_hot (psrr, scratch, before vt_ca's switch change) | the rail's R C |
 
 The specification's period jitter has no limit; the estimate above is large, and it comes from
 the same noise as LO's bursts.
