@@ -368,9 +368,9 @@ unless the row says schematic.
      - high
      - benches/released.spice: the transient fallback off, a released-state check before every
        analysis, released guesses for vt_por and the limiter; loopgain at reltol 1e-3 with KLU
-     - loop rows with 30 samples at every corner (sign-off run): 148 of 150 samples reach the
-       released state; ff_cold samples 7 and 9 find no operating point
-     - open: the two samples listed (signoff/pending) after three recorded attempts
+     - loop rows with 30 samples at every corner (sign-off run): 149 of 150 samples reach the
+       released state; ff_cold sample 4 finds no operating point
+     - open: the sample listed (signoff/pending) after three recorded attempts
    * - R5-4
      - CI takes 55 minutes against 30
      - medium

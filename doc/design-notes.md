@@ -528,8 +528,9 @@ with vt_ca extracted, on the circuits of this stage before the sign-off run that
   2. gmin 1e-15 S: Newton failed at tt, and I5 sat 22 mV off VMF in most ss_cold samples. Reverted.
   3. reltol 1e-3 with KLU for loopgain's operating point (SPICE's default reltol; the .ac figures
      move under 0.01 dB at the nominal corners): 12 failing samples of 150 before, 4 after with
-     the limiter of this stage, and 2 (ff_cold samples 7 and 9) with vt_por's final circuit. Those
-     two stay listed in signoff/pending.
+     the limiter of this stage, and 2 (ff_cold samples 7 and 9) with vt_por's final circuit; with
+     the bench resonator's capacitance multiplier (below) the sign-off run finds 1, ff_cold
+     sample 4. It stays listed in signoff/pending.
   Nodesets for vt_por's second stage, inverters and rise detector made no difference to the count,
   and stay as guesses of the released state.
 - **The resonator rang down at ff_cold with a Q near 16** (a clean-clone run of this stage's
