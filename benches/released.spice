@@ -19,6 +19,11 @@
 optran 1 1 1 0 0 0
 op
 
+* solve it again from there, as each analysis that follows does: a point reached by gmin or source
+* stepping can hold a nearby state, with the charge amplifier railed, that only this second solve
+* shows (a loopgain sample at ss_cold read -77 dB)
+op
+
 * print the state there
 let op_rstb = v(xdut.rstb)/v(xdut.va)
 let op_lok = v(xdut.xpor.lok)/v(vdd)
@@ -27,6 +32,7 @@ let op_lo = v(xdut.lo)/v(vdd)
 let op_i5_mv = 1000*(v(xdut.xlim.i5) - v(xdut.xlim.vmf))
 let op_st1_mv = 1000*(v(xdut.xlim.a1x) - v(xdut.xlim.a1y))
 let op_st4_mv = 1000*(v(xdut.xlim.a4x) - v(xdut.xlim.a4y))
+let op_ca_mv = 1000*(v(xdut.cao) - v(xdut.vcm))
 let vcm_rest_mv = 1000*(v(xdut.vcm) - 0.5*v(xdut.va))
 echo "op_rstb = $&op_rstb"
 echo "op_lok = $&op_lok"
@@ -35,11 +41,14 @@ echo "op_lo = $&op_lo"
 echo "op_i5_mv = $&op_i5_mv"
 echo "op_st1_mv = $&op_st1_mv"
 echo "op_st4_mv = $&op_st4_mv"
+echo "op_ca_mv = $&op_ca_mv"
 echo "vcm_rest_mv = $&vcm_rest_mv"
 
-* judge it: reset released, detector and rise detector high, no stage latched, output at its trip
+* judge it: reset released, detector and rise detector high, no stage latched, output at its trip,
+* the charge amplifier at VCM
 let released = (op_rstb gt 0.9)*(op_lok gt 0.9)*(op_set gt 0.9)*(op_lo gt 0.25)*(op_lo lt 0.75)
 let released = released*(abs(op_i5_mv) lt 20)*(abs(op_st1_mv) lt 150)*(abs(op_st4_mv) lt 150)
+let released = released*(abs(op_ca_mv) lt 50)
 echo "released = $&released"
 if released < 1
   echo "error: the operating point is not the released state; no analysis runs"
