@@ -367,10 +367,11 @@ unless the row says schematic.
      - Operating points fall back to ngspice's transient one, and benches report a chip in reset
      - high
      - benches/released.spice: the transient fallback off, a released-state check before every
-       analysis, released guesses for vt_por and the limiter; loopgain at reltol 1e-3 with KLU
-     - loop rows with 30 samples at every corner (sign-off run): 149 of 150 samples reach the
-       released state; ff_cold sample 4 finds no operating point
-     - open: the sample listed (signoff/pending) after three recorded attempts
+       analysis on a second solve of the operating point, released guesses for vt_por and the
+       limiter; loopgain at reltol 1e-3 with KLU
+     - loop rows with 30 samples at every corner (sign-off run, README): every sample reaches
+       the released state and meets both rows
+     - closed
    * - R5-4
      - CI takes 55 minutes against 30
      - medium

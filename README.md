@@ -281,12 +281,16 @@ waveform table and `python3 -m meas.post BENCH` prints the figures.
 | flow | command: the kit's OpenROAD flow on sky130hd, slow and fast corners with a 5 % derate | violations (routing DRC and antenna), setup_slack_ns, hold_slack_ns (flow/run.sh) |
 
 Every chip bench that solves an operating point includes benches/released.spice. Its nodesets
-guess the released chip, and its check prints the state that Newton's method reached: op_rstb
+guess the released chip. It solves the operating point with ngspice's transient fallback switched
+off, so a point that Newton's method (with gmin and source stepping) does not find is an error,
+and it solves it a second time from there, as each analysis after it does. Its check prints the
+state of that second point: op_ca_mv (CAO - VCM), op_rstb
 (RSTB over VA), op_lok and op_set (vt_por's level and rise detectors over VDD), op_lo (LO over
 VDD, the output inverter at its trip), op_i5_mv (I5 - VMF), op_st1_mv and op_st4_mv (the first and
 last gain stages' outputs), vcm_rest_mv (VCM at rest against VA/2), and released. Only where
 RSTB, LOK and SET are above 0.9 of their rails, LO lies within 0.25 to 0.75 of VDD, I5 within
-20 mV of VMF and neither stage's output is more than 150 mV off balance does the bench run its
+20 mV of VMF, CAO within 50 mV of VCM and neither stage's output is more than 150 mV off
+balance does the bench run its
 analysis. A chip held in reset or a latched stage prints no figure, and its rows fail.
 
 The block benches (diff_ac, ca_op, ca_pr, lim_ac, lim_tran) print their figures by name; the

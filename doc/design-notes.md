@@ -529,10 +529,17 @@ with vt_ca extracted, on the circuits of this stage before the sign-off run that
   3. reltol 1e-3 with KLU for loopgain's operating point (SPICE's default reltol; the .ac figures
      move under 0.01 dB at the nominal corners): 12 failing samples of 150 before, 4 after with
      the limiter of this stage, and 2 (ff_cold samples 7 and 9) with vt_por's final circuit; with
-     the bench resonator's capacitance multiplier (below) the sign-off run finds 1, ff_cold
-     sample 4. It stays listed in signoff/pending.
-  Nodesets for vt_por's second stage, inverters and rise detector made no difference to the count,
-  and stay as guesses of the released state.
+     the bench resonator's capacitance multiplier (below) a clean-clone run of commit dc0f0a2
+     found 1, ff_cold sample 4, and ss_cold sample 14 read -76.7 dB: its first operating point
+     came by source stepping and passed the check, but the .ac's own solve, from that point,
+     landed on a state with CAO 0.71 V above VCM and LO at 1.61 V.
+  4. The check now runs on a second solve from the first, the point that every analysis after it
+     reproduces, and it also requires CAO within 50 mV of VCM: that sample is caught, and the
+     second solve, started from a stepped point, converges where the first did not. Loopgain with
+     30 samples at the five corners then met both rows in all 150 samples (37.6 dB or more, -1.82
+     to +2.74 deg, scratch run of commit 82282db).
+  Nodesets for vt_por's second stage, inverters and rise detector made no difference to the count
+  in attempt 3, and stay as guesses of the released state.
 - **The resonator rang down at ff_cold with a Q near 16** (a clean-clone run of this stage's
   circuit: freq held 50 cycles, the model bench read 14631 % against the transistors). With the
   transient fallback off, the chip's operating point at ff_cold is reached only through source
