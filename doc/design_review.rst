@@ -418,9 +418,11 @@ unless the row says schematic.
      - medium
      - every operating-point bench prints its state and runs its analysis only from the released
        state; loopgain at the fast and slow NMOS and PMOS crossings at 1.62 V
-     - the op_* figures of every chip bench (sign-off run); make crossings (not run in this
-       stage)
-     - closed in the benches; the crossings' run not made
+     - the op_* figures of every chip bench (sign-off run); the crossings' loopgain step at
+       fs and sf, 1.62 V, -40 and 85 C (scratch run of commit 82282db, the step of
+       runs/crossings.sh alone): the released state at all four, 33.0 to 52.6 dB, +0.02 to
+       +1.10 deg; the rest of make crossings not rerun in this stage
+     - closed
    * - R5-11
      - Mending R5-1 cannot bring CI within 30 minutes on its own
      - medium
