@@ -369,9 +369,10 @@ unless the row says schematic.
      - benches/released.spice: the transient fallback off, a released-state check before every
        analysis on a second solve of the operating point, released guesses for vt_por and the
        limiter; loopgain at reltol 1e-3 with KLU
-     - loop rows with 30 samples at every corner (sign-off run, README): every sample reaches
-       the released state and meets both rows
-     - closed
+     - loop rows with 30 samples at every corner (sign-off run, README): 148 of 150 samples
+       reach the released state and meet both rows; ss_cold sample 14 is rejected by the check,
+       ff_cold sample 4 has no operating point; no transient fallback anywhere
+     - open: the two samples listed (signoff/pending) after four recorded attempts
    * - R5-4
      - CI takes 55 minutes against 30
      - medium

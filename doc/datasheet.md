@@ -207,6 +207,7 @@ These rows are open. Each stays in signoff/pending with its best figure until it
 
 | item | best figure | what is being done |
 |---|---|---|
+| loop gain and phase, 30 mismatch samples a corner | 148 of 150 samples meet both; ss_cold sample 14 lands on a railed state and ff_cold sample 4 has no operating point (sign-off run) | a released-state guess for the limiter's T and the pseudo-resistors' middle nodes |
 | LO and ACT toggle more than once at a crossing under noise | CLK is clean; LO rises 27 (tt) to 35 (ff_cold) times more than once in 17 cycles (chatter) | the quiet chain, the next stage of work |
 | recovery after a brown-out at ff_hot | RST fires and the oscillation never stops, but the envelope regrows 1.25 nm/ms near its x_ss and misses the bench's 10 nm within 5 ms; tt 1.47 ms (review bench brownout) | a regrowth figure that suits a swing near x_ss |
 | re-centring of CAO and of the output inverter after a supply step | CAO's mean 276 mV off VCM, back over 4 to 6 ms (supplystep, scratch run at tt, earlier circuit) | a filtered DC path from CAO to INN |

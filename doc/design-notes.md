@@ -537,7 +537,11 @@ with vt_ca extracted, on the circuits of this stage before the sign-off run that
      reproduces, and it also requires CAO within 50 mV of VCM: that sample is caught, and the
      second solve, started from a stepped point, converges where the first did not. Loopgain with
      30 samples at the five corners then met both rows in all 150 samples (37.6 dB or more, -1.82
-     to +2.74 deg, scratch run of commit 82282db).
+     to +2.74 deg, a `signoff sim` run of commit 82282db). The sign-off run of the same commit,
+     which loads the models through the kit's library, still finds two: ss_cold sample 14 lands
+     on the railed state at the second solve, and the check rejects it; ff_cold sample 4 has no
+     operating point. The other 148 meet both rows (37.9 dB or more, -1.74 to +2.50 deg). Both
+     stay listed in signoff/pending.
   Nodesets for vt_por's second stage, inverters and rise detector made no difference to the count
   in attempt 3, and stay as guesses of the released state.
 - **The resonator rang down at ff_cold with a Q near 16** (a clean-clone run of this stage's
