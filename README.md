@@ -82,102 +82,82 @@ O5. vt_por draws 0.49 to 0.86 uA. From an unpowered chip the oscillation grows w
 
 ## Results
 
-**This stage's circuit.** The table further below is still the sign-off run of commit 1f4ad03,
-before vt_por, the redrawn vt_ca and the limiter's new reset. The clean-clone CI run of commit
-a267718 (2026-12-23, transistors with vt_ca extracted; its last benches and faults had not
-finished when these lines were written) reads:
-
-| row (limit) | tt | worst corner | met |
-|---|---|---|---|
-| loop gain (>= 20 dB) | 45.6 dB | 40.4 dB (ss_cold) | yes |
-| loop phase (within +-3 deg) | +0.28 deg | -1.49 deg (ss_cold), +2.22 deg (ff_hot) | yes |
-| loop gain and phase, 30 samples a corner | | ss_cold sample 29 fell back to a transient operating point (-139 dB); the other samples 37 dB or more | no (signoff/pending) |
-| frequency error (within +-30 ppm) | +2.8 ppm | -4.7 ppm (ss_cold), +10.0 ppm (ff_cold) | yes |
-| x_ss (1.0 to 2.0 um) | 1.40 um | 1.15 um (ss_hot), 1.74 um (ff_cold) | yes |
-| start-up (<= 300 cycles) | 149 cycles | 178 cycles (ss_hot) | yes |
-| ripple (<= 50 ns) | 24.4 ns | 26.1 ns (ss_cold); ff_hot 862.6 ns | no at ff_hot (signoff/pending) |
-| power at tt (<= 60 uW) | 51.8 uW | | yes |
-| CA and differentiator phase margins (>= 45 deg) | 77.5, 55.7 deg | 77.3 (ss_hot), 55.3 deg (ss_hot) | yes |
-| start from a 10 us ramp, 30 samples at tt (<= 5 ms) | | 1.85 to 2.43 ms (the samples finished when written) | yes |
-
-The review's scratch runs of the same circuit add: the 10 ms ramp at the five corners 0.63 to
-1.91 ms with V_REL read at 1.517 to 1.535 V (poweron_slow); 30 samples of the 10 us ramp at
-ss_cold 1.87 to 2.52 ms; after a brown-out the oscillation grows again 1.9 ms after the dip at tt
-and not within 7 ms at ff_hot (listed). The CI run's own log has every figure.
-
-
 Every figure below comes from the sign-off run `signoff run signoff/viotick.toml` in CI's run on a
-clean clone of commit 1f4ad03 (2026-12-23): transistor netlists with estimated wire loads
-between the blocks, and vt_ca extracted from its layout. stab_ca simulates vt_ca's schematic
-halves, because it breaks the loop inside the block. The model's rows come from the Verilog-A
-model, whose parameters the same run took from the block benches. signoff's table labels every
-row "schematic" because the other blocks have no layout. The worst corner is given where the row
-runs at several. The limits are the specification's; the rows after the stretch rows are the
-project's own. doc/datasheet.md gives each figure's minimum, typical and maximum.
+clean clone of commit 82282db (2026-12-24, `.ci/run` with an empty HOME): transistor netlists with
+estimated wire loads between the blocks, and vt_ca extracted from its layout. stab_ca simulates
+vt_ca's schematic halves, because it breaks the loop inside the block. The model's rows come from
+the Verilog-A model, whose parameters the same run took from the block benches. signoff's table
+labels every row "schematic" because the other blocks have no layout. The limits are the
+specification's; the rows after the stretch rows are the project's own. doc/datasheet.md gives
+each figure's minimum, typical and maximum. The commits after 82282db change only the pending
+list's text, the documents and the plots.
 
-| row (limit) | bench | tt | worst corner | met |
-|---|---|---|---|---|
-| loop gain at f0, Rm 34.6 MOhm (>= 20 dB), extracted core | loopgain | 44.5 dB | 40.4 dB (ss_cold) | yes |
-| loop phase at f0 (within +-3 deg of 360), extracted core | loopgain | +0.31 deg | -1.46 deg (ss_cold), +2.23 deg (ff_hot) | yes |
-| frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | +1.8 ppm | -4.6 ppm (ss_cold), +9.6 ppm (ff_cold) | yes |
-| envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +57.7 nm | +23.7 nm (ss_hot) | yes |
-| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -88.2 nm | -33.4 nm (ff_cold) | yes |
-| start-up 0.2 -> 0.45 um (<= 300 cycles) | startup | 149 cycles | 178 cycles (ss_hot) | yes |
-| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 61.2 ns | 61.2 ns (tt); 42.3 ns (ss_cold) and 46.5 ns (ss_hot) meet it, ff_cold 60.8 ns and ff_hot 60.0 ns miss | **no** (signoff/pending) |
-| TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08), extracted core | testgain | | 0.991 to 1.001 over 150 samples | yes |
-| power at 1.8 V, 27 C (<= 60 uW) | power | 50.6 uW | (tt only) | yes |
-| steady swing x_ss, typical (1.0 to 2.0 um) | envelope | 1.40 um | (tt only) | yes |
-| steady swing x_ss (1.0 to 2.0 um) | envelope | 1.40 um | 1.15 um (ss_hot), 1.74 um (ff_cold) | yes |
-| CA phase margin (>= 45 deg) | stab_ca | 77.4 deg | 77.4 deg (tt) | yes |
-| differentiator phase margin (>= 45 deg) | stab_diff | 55.7 deg | 55.4 deg (ff_hot) | yes |
-| bias start-up after the ramp, 10 us and 1 ms ramps (<= 100 us) | biasup | 0 us | 0 us | yes (90 % is reached before each ramp ends) |
-| model's x_ss against the transistors' (within +-10 %), model | model | +0.23 % | +1.03 % (ss_cold), -1.15 % (ff_hot) | yes |
-| self-test counter's bench on the model's CLK (0 failed checks) | logic | 0 | (tt only) | yes |
-| counter's outputs after reset (0 unknown bits) | logic_reset | 0 | | yes |
-| routed counter: DRC and antenna violations (0) | flow | 0 | | yes |
-| routed counter: worst setup slack, slow and fast, 5 % derate (>= 0) | flow | 304.7 ns | | yes |
-| routed counter: worst hold slack (>= 0) | flow | 0.115 ns | | yes |
-| stretch: period deviation under the ripple (<= 20 ns) | ripple | 61.2 ns | 61.2 ns (tt); 42.3 ns at best (ss_cold) | no (stretch) |
-| stretch: model's start from 1 pm to 90 % (<= 100 ms), model | model | 46.0 ms | 52.0 ms (ss_cold) | yes (stretch) |
-| stretch: period jitter at 1.0 um, estimate from .noise (<= 50 ns) | noise | 323 ns | 428 ns (ff_hot) | no (stretch) |
-| loop gain, 30 mismatch samples at every corner (>= 20 dB) | loopgain | | 36.2 dB (ss_cold) | yes |
-| loop phase, 30 mismatch samples at every corner (within +-3 deg) | loopgain | | -2.68 deg (ss_cold), +2.63 deg (ff_hot) | yes |
-| start from a 10 us supply ramp, 1 nm to 10 nm (<= 5 ms) | poweron | 2.79 ms | (tt only; every corner in the review run) | yes |
-| one CLK edge a cycle under DO's noise (0 extra edges in 17 cycles) | chatter | 0 | 0 at every corner | yes |
-| model's own x_ss, typical (1.0 to 2.0 um), model | model | 1.40 um | (tt only) | yes |
+| row (limit) | bench | tt | worst corner or range |
+|---|---|---|---|
+| loop gain at f0, Rm 34.6 MOhm (>= 20 dB), extracted core | loopgain | 45.5 dB | 40.4 dB (ss_cold) to 48.3 dB (ff_cold) |
+| loop phase at f0 (within +-3 deg of 360), extracted core | loopgain | +0.30 deg | -1.37 deg (ss_cold) to +2.29 deg (ff_hot) |
+| frequency error, 200 cycles from 1.5 um (within +-30 ppm) | freq | +2.0 ppm | -4.5 ppm (ss_cold) to +11.6 ppm (ff_hot) |
+| envelope grows from 1.0 um, 100 cycles (> 0) | envelope | +57.7 nm | +23.7 nm (ss_hot) to +96.5 nm (ff_cold) |
+| envelope shrinks from 2.0 um, 100 cycles (< 0) | envelope | -88.2 nm | -134.5 nm (ss_hot) to -33.3 nm (ff_cold) |
+| start-up 0.2 -> 0.45 um (<= 300 cycles) | startup | 149 cycles | 127 cycles (ff_cold) to 178 cycles (ss_hot) |
+| period deviation under 100 mV 1 MHz ripple (<= 50 ns) | ripple | 31.6 ns | 15.8 ns (ss_hot) to 31.6 ns (tt) |
+| TEST-mode gain at f0, 30 mismatch samples a corner (0.92 to 1.08), extracted core | testgain |  | 0.990 V/V (ff_hot sample 14) to 0.998 V/V (ss_cold sample 11), 150 runs |
+| power at 1.8 V, 27 C (<= 60 uW) | power | 51.9 uW | (one run) |
+| steady swing x_ss, typical (1.0 to 2.0 um) | envelope | 1.40 um | (one run) |
+| steady swing x_ss (1.0 to 2.0 um) | envelope | 1.40 um | 1.15 um (ss_hot) to 1.74 um (ff_cold) |
+| CA phase margin (>= 45 deg) | stab_ca | 77.8 deg | 76.8 deg (ss_hot) to 79.4 deg (ff_cold) |
+| differentiator phase margin (>= 45 deg) | stab_diff | 55.8 deg | 55.4 deg (ss_hot) to 56.2 deg (ff_cold) |
+| bias start-up after the ramp (<= 100 us) | biasup | 0 us | 0 us at every corner |
+| model's x_ss against the transistors' (within +-10 %), model | model | +0.24 % | -1.32 % (ff_hot) to +2.29 % (ss_cold) |
+| counter's bench on the model's CLK (0 failed checks) | logic | 0 | (one run) |
+| counter's outputs after reset (0 unknown bits) | logic_reset | 0 | (one run) |
+| routed counter: DRC and antenna violations (0) | flow | 0 | (one run) |
+| routed counter: worst setup slack (>= 0) | flow | 304.7 ns | (one run) |
+| routed counter: worst hold slack (>= 0) | flow | 0.115 ns | (one run) |
+| stretch: period deviation under the ripple (<= 20 ns) | ripple | 31.6 ns | 15.8 ns (ss_hot) to 31.6 ns (tt); missed at tt, ss_cold and ff_cold (stretch) |
+| stretch: model's start from 1 pm to 90 % (<= 100 ms), model | model | 45.6 ms | 41.9 ms (ff_hot) to 52.0 ms (ss_cold) |
+| stretch: period jitter at 1.0 um, estimate from .noise (<= 50 ns) | noise | 324 ns | 246 ns (ss_cold) to 430 ns (ff_hot); missed (stretch) |
+| loop gain, 30 mismatch samples a corner (>= 20 dB) | loopgain | | 37.9 dB (ss_cold sample 22) and more in 148 of 150; ss_cold sample 14 rejected by the released-state check, ff_cold sample 4 without an operating point (**no**, signoff/pending) |
+| loop phase, 30 mismatch samples a corner (within +-3 deg) | loopgain | | -1.74 deg (ss_cold sample 24) to +2.50 deg (ff_hot sample 8) in 148 of 150; the same two samples (**no**, signoff/pending) |
+| start from a 10 us ramp, 1 nm to 10 nm (<= 5 ms) | poweron | 1.89 ms | (one run) |
+| the same, 30 mismatch samples at tt (<= 5 ms) | poweron |  | 1.58 ms (tt sample 15) to 2.05 ms (tt sample 12), 30 runs |
+| start from a 10 ms ramp, after its end (<= 5 ms) | poweron_slow | 0.80 ms | 0.56 ms (ff_cold) to 1.74 ms (ss_cold) |
+| reset's release level V_REL (1.45 to 1.55 V) | poweron_slow | 1.506 V | 1.492 V (ff_cold) to 1.515 V (ss_hot) |
+| one CLK edge a cycle under DO's noise (0 extra in 17 cycles) | chatter | 0 | 0 edges at every corner |
+| VCM at rest against VA/2 (within +-2 mV) | freq | -0.01 mV | -0.03 mV (ss_hot) to -0.01 mV (ff_cold) |
+| VCM in operation against rest (within +-2 mV) | freq | -0.07 mV | -0.90 mV (ss_cold) to -0.01 mV (ff_hot) |
+| VCM's p-p within a cycle (<= 2 mV) | freq | 0.50 mV | 0.50 mV (tt) to 0.52 mV (ss_cold) |
+| LO's rising edges within a cycle (<= 1) | freq | 1 | 1 at every corner |
+| TONE at VSS or VDD: VCM at rest (within +-2 mV), ff_hot | tone |  | -0.07 mV (ff_hot tonefrac=0) to -0.02 mV (ff_hot tonefrac=1) |
+| TONE at VSS or VDD: VCM in operation (within +-2 mV), ff_hot | tone |  | -0.02 mV (ff_hot tonefrac=1) to -0.02 mV (ff_hot tonefrac=0) |
+| TONE at VSS or VDD: VCM's p-p (<= 2 mV), ff_hot | tone |  | 0.51 mV (ff_hot tonefrac=1) to 0.51 mV (ff_hot tonefrac=0) |
+| TONE at VSS or VDD: LO's edges a cycle (<= 1), ff_hot | tone |  | 1 edges (ff_hot tonefrac=0) to 1 edges (ff_hot tonefrac=0) |
+| model's own x_ss, typical (1.0 to 2.0 um), model | model | 1.40 um | (one run) |
 
-Beside the rows (same runs): the twin resonator reads -32.7 to -33.1 ppm against the analytic
-f0 at the 100 ns step, the trapezoidal rule's warp, which cancels in the frequency error. The
-limiter's delay from DO's mean crossing to LO is -51 to +149 ns, and ACT's centre skew -189 to
--34 ns, against the plan's 50 ns and 30 ns; the frequency row holds with 20 ppm to spare. ACT's
-10-90 % edges are 94 to 127 ns. During the 2.0 um release CAO - VCM stays within -0.52 to
-+0.64 V. Under the ripple VA carries 9.6 to 13.7 mV p-p and DO 1.3 to 2.1 mV p-p (ripple
-bench), and CLK's period holds to 3.0 to 6.1 ns p-p before the square comes. The model's CLK runs
-at 32766.99 Hz in the logic bench, whose windows hold 64 periods.
+Beside the rows (same runs): the twin resonator reads -32.7 to -33.1 ppm against the analytic f0
+at the 100 ns step, the trapezoidal rule's warp, which cancels in the frequency error. The
+limiter's delay from DO's mean crossing to LO is -76 to +254 ns, and ACT's centre skew -294 to
+-45 ns, against the plan's 50 ns and 30 ns; the frequency row holds with 18 ppm to spare. ACT's
+10-90 % edges are 79 to 116 ns. During the 2.0 um release CAO - VCM stays within -0.52 to
++0.65 V. Under the ripple VA carries 9.6 to 13.9 mV p-p and DO 0.40 to 0.93 mV p-p, and CLK's
+period holds to 3.3 to 21.2 ns p-p before the square comes. Every chip bench's operating point
+is the released state (op_* figures in each run's log), and no run fell back to ngspice's
+transient operating point, which the benches switch off. From a 10 ms supply ramp the reset
+releases 0.17 to 1.13 ms after the ramp's end.
 
-Noise, from .noise only (noise bench): DO carries 6.8 to 10.7 mV (8.7 mV at tt) rms from f0/10 to the limiter's bandwidth,
-against a slope of 33.5 to 42.0 mV/us at 1.0 um. That noise changes faster than the signal's own slope, so
-the limiter toggles more than once at a crossing. With that noise injected (chatter bench, 1.03
-to 1.16 times DO's rms), LO rises 10 to 66 times more than the 17 or 18 cycles at the five
-corners, while CLK, behind its glitch filter, rises once a cycle. LO's and ACT's bursts are
+Noise, from .noise only (noise bench): DO carries 6.9 to 10.7 mV (8.7 mV at tt) rms from f0/10 to
+the limiter's bandwidth, against a slope of 33.3 to 41.9 mV/us at 1.0 um. With that noise
+injected (chatter bench), LO rises 5 (ss_cold) to 51 (ff_hot) times more than once a cycle in 17
+or 18 cycles, while CLK, behind its glitch filter, rises once a cycle. LO's and ACT's bursts are
 listed in signoff/pending. The implied period jitter, sqrt(2) times the noise over the slope, is
-242 to 428 ns rms (323 ns at tt): an estimate, and a large one. Over a window of 1 s it moves the counter's result by
-under 1 ppm.
+246 to 430 ns rms (324 ns at tt): an estimate, and a large one. Over a window of 1 s it moves the
+counter's result by under 1 ppm.
 
-The review runs (`make review`, recorded in runs/review-STEP.md) add the power-on start at every
-corner and in 30 mismatch samples at tt and ss_cold, the supply transfer (psrr), the block
-benches and the headroom, on the circuit of commit 072eb1e (before CLK's glitch filter). From a
-10 us ramp the oscillation reaches 10 nm 0.74 to 4.07 ms after the ramp at the five corners.
-With mismatch, 4 of 30 samples at tt and 5 of 30 at ss_cold take longer than 5 ms, and five of
-them do not reach 10 nm within 6 ms; they are listed in signoff/pending
-(runs/review-poweron_logs.md). At 1 MHz VA takes 0.049 to 0.071 V/V of VDD's ripple, and DO 7.5
-to 10.9 mV/V against the budget's 7 (runs/review-blocks.md). The crossings of the
-specification's ranges (`make crossings`, runs/crossings-results.md) meet every block's row at
-slow-cold-high-supply, fast-hot-low-supply and with the passives against the transistors, except
-the 1 MHz supply transfer, which is listed in signoff/pending.
-
-Verdict of that run: SIGNOFF OPEN, with the ripple row in signoff/pending and the five planted
-faults caught.
+The review runs of earlier stages (`make review`, runs/review-STEP.md) and the crossings
+(`make crossings`, runs/crossings-results.md) were not run again on this circuit; doc/design_review.rst
+names the scratch runs of this stage. Verdict of the sign-off run: its spec check reads 34 of 36
+items, the two loop rows with mismatch failing in two samples; with them listed, signoff/viotick.toml
+ends SIGNOFF OPEN.
 
 ![Start-up at tt](doc/img/startup_tt.png)
 
