@@ -319,37 +319,33 @@ signoff/vt_ca.toml signs off the drawn charge amplifier alone (kind analog): DRC
 kit's decks, LVS, the extracted netlist, one row from benches/ca_block.spice, and the planted
 layout fault, one CF unit's via left out.
 
-Time (design review DR9, N2): CI's run on a clean clone of commit 1f4ad03 took 1175 s
-(19.6 min) for `.ci/run` on this machine's 8 cores: 882 s for the chip's benches, 251 s
-for its five planted faults, and under a minute for the tests, vt_ca's GDS and its
-configuration. The first stage's run took 72 minutes at a 20 ns step; the long transients now
-run at 100 ns (50 ns in the ripple bench's rippled run) with KLU, and read the same figures
-(doc/design-notes.md). The faults run after the benches, and the divider fault's envelope run at
-tt alone takes about four of their minutes (249 s). Each bench's runs, as the longest single run (and
-the sum over its corners and samples):
+Time (design review DR9, N2, R5-11): CI's run on a clean clone of commit 82282db took about
+31 minutes for `.ci/run` on this machine's 8 cores: 1323 s for the chip's benches, 339 s for its
+five planted faults, and about two minutes for the environment, the tests, vt_ca's GDS and its
+configuration. The chip's benches used about 158 CPU-minutes; the 36 power-on runs, at a 500 ns
+step and ending at 10 nm, used 9.2 of them. Each bench's runs, as the longest single run (and the
+sum over its corners and samples):
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
-| freq | 5 corners | 269 s (ff_cold) | 1297 s |
-| envelope | 5 corners | 259 s (tt) | 1251 s |
-| ripple | 5 corners | 242 s (ff_cold) | 1149 s |
-| startup | 5 corners | 207 s (ss_hot) | 916 s |
-| chatter | 5 corners | 149 s (ff_hot) | 676 s |
-| loopgain | 5 corners and 150 mismatch samples | 5.3 s | 461 s |
-| model | 5 corners | 75 s (ff_hot) | 344 s |
-| testgain | 150 mismatch samples | 1.3 s | 138 s |
-| biasup | 5 corners | 24 s (tt) | 117 s |
-| flow | 1 | 116 s | 116 s |
-| poweron | tt | 45 s | 45 s |
-| power | tt | 36 s | 36 s |
-| noise | 5 corners | 8.2 s (ff_cold) | 34 s |
-| logic | 1 | 22 s | 22 s |
-| stab_diff | 5 corners | 2.0 s | 7.5 s |
-| stab_ca | 5 corners | 1.2 s | 5.5 s |
-| logic_reset | 1 | under 1 s | under 1 s |
+| freq | 5 | 368 s (tt) | 1762 s |
+| envelope | 5 | 355 s (tt) | 1685 s |
+| ripple | 5 | 337 s (ff_cold) | 1650 s |
+| startup | 5 | 263 s (ss_hot) | 1239 s |
+| loopgain | 155 | 13 s (ff_cold sample 18) | 1080 s |
+| chatter | 5 | 153 s (ff_cold) | 719 s |
+| tone | 2 | 194 s (ff_hot, TONE at VDD) | 387 s |
+| poweron | 31 | 13 s (tt sample 28) | 342 s |
+| poweron_slow | 5 | 44 s (ss_cold) | 207 s |
+| testgain | 150 | 1 s | 127 s |
+| noise | 5 | 29 s (ff_cold) | 106 s |
+| biasup | 5 | 18 s (ff_hot) | 85 s |
+| power | 1 | 51 s | 51 s |
+| stab_diff, stab_ca | 5 each | 2 s | 11 s |
 
-The times are the spans of each run folder's files (build/signoff/viotick/spec/BENCH/CORNER),
-from the command's first file to its last; signoff runs them side by side on the 8 cores.
+The model, logic and flow commands are not in this table. The times are the spans from each run
+folder's command file to its last file (build/signoff/viotick/spec/BENCH/CORNER); signoff runs
+them side by side on the 8 cores.
 
 The clean-clone CI run's own times are in its log (`== CI time`).
 
