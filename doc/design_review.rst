@@ -384,7 +384,8 @@ unless the row says schematic.
      - low
      - the plots drawn again from the closing run; one results table from it
      - reading doc/img and the README
-     - closed
+     - open: the README holds one table, from the clean-clone run of 82282db; the plots in
+       doc/img are not yet drawn from that run
    * - R5-6
      - V_REL on the chip sits 25 mV above the block bench
      - medium

@@ -163,8 +163,8 @@ ends SIGNOFF OPEN.
 
 ![Envelopes at tt](doc/img/envelope_tt.png)
 
-`make plots` (meas/plots.py) draws these and the datasheet's other curves from the same sign-off
-run: the benches at tt and the corners' values, transistors with vt_ca extracted. The start-up
+`make plots` (meas/plots.py) draws these and the datasheet's other curves from a sign-off run
+(the pictures here are from an earlier stage's run, named in their titles): the benches at tt and the corners' values, transistors with vt_ca extracted. The start-up
 bench stops when the displacement first reaches 0.45 um.
 
 ### The drawn charge amplifier
