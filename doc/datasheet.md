@@ -70,35 +70,36 @@ The self-test counter, rtl/vt_selftest.sv, is clocked by CLK:
 ## Electrical characteristics
 
 All figures come from the sign-off run `signoff run signoff/viotick.toml` in CI's run on a
-clean clone of commit 1f4ad03: min and max over the five corners (ss_cold, ss_hot at 1.62 V and
+clean clone of commit 82282db: min and max over the five corners (ss_cold, ss_hot at 1.62 V and
 the high R and C corners; ff_cold, ff_hot at 1.98 V and the low ones; -40 and 85 C), typical at
 tt, 1.8 V, 27 C. "Extracted" is the transistor netlists with vt_ca extracted from its layout.
 
 | quantity | min | typical | max | limit | bench, netlist |
 |---|---|---|---|---|---|
-| frequency error against f0, 200 cycles | -4.6 ppm | +1.8 ppm | +9.6 ppm | within +-30 ppm | freq, extracted |
+| frequency error against f0, 200 cycles | -4.5 ppm | +2.0 ppm | +11.6 ppm | within +-30 ppm | freq, extracted |
 | proof-mass swing x_ss | 1.15 um | 1.40 um | 1.74 um | 1.0 to 2.0 um | envelope, extracted |
 | start-up from 0.2 to 0.45 um | 127 cycles | 149 cycles | 178 cycles | <= 300 cycles | startup, extracted |
-| start from a 10 us supply ramp, 1 nm to 10 nm | | 2.79 ms | | <= 5 ms (project) | poweron, extracted |
-| supply power, oscillating | | 50.6 uW | | <= 60 uW | power, extracted |
-| loop gain at f0, Rm 34.6 MOhm | 40.4 dB | 44.5 dB | 48.1 dB | >= 20 dB | loopgain, extracted |
-| loop phase at f0, from 360 deg | -1.46 deg | +0.31 deg | +2.23 deg | within +-3 deg | loopgain, extracted |
-| loop phase, 30 mismatch samples a corner | -2.68 deg | | +2.63 deg | within +-3 deg (project) | loopgain, extracted |
-| TEST-mode gain, 30 mismatch samples a corner | 0.991 | | 1.001 | 0.92 to 1.08 | testgain, extracted |
-| period deviation under 100 mV p-p, 1 MHz on VDD | 42.3 ns | 61.2 ns | 61.2 ns | <= 50 ns (not met) | ripple, extracted |
-| charge amplifier's phase margin | 77.4 deg | 77.4 deg | 79.7 deg | >= 45 deg | stab_ca, schematic |
-| differentiator's phase margin | 55.4 deg | 55.7 deg | 55.9 deg | >= 45 deg | stab_diff, extracted |
+| start from a 10 us supply ramp, 1 nm to 10 nm, 30 samples at tt | 1.58 ms | 1.89 ms | 2.05 ms | <= 5 ms (project) | poweron, extracted |
+| start from a 10 ms supply ramp, after its end | 0.56 ms | 0.80 ms | 1.74 ms | <= 5 ms (project) | poweron_slow, extracted |
+| supply power, oscillating | | 51.9 uW | | <= 60 uW | power, extracted |
+| loop gain at f0, Rm 34.6 MOhm | 40.4 dB | 45.5 dB | 48.3 dB | >= 20 dB | loopgain, extracted |
+| loop phase at f0, from 360 deg | -1.37 deg | +0.30 deg | +2.29 deg | within +-3 deg | loopgain, extracted |
+| loop phase, 30 mismatch samples a corner (148 of 150) | -1.74 deg | | +2.50 deg | within +-3 deg (project) | loopgain, extracted |
+| TEST-mode gain, 30 mismatch samples a corner | 0.990 | | 0.998 | 0.92 to 1.08 | testgain, extracted |
+| period deviation under 100 mV p-p, 1 MHz on VDD | 15.8 ns | 31.6 ns | 31.6 ns | <= 50 ns | ripple, extracted |
+| VCM in operation against rest | -0.90 mV | -0.07 mV | -0.01 mV | within +-2 mV (project) | freq, extracted |
+| charge amplifier's phase margin | 76.8 deg | 77.8 deg | 79.4 deg | >= 45 deg | stab_ca, schematic |
+| differentiator's phase margin | 55.4 deg | 55.8 deg | 56.2 deg | >= 45 deg | stab_diff, extracted |
 | bias on after the supply ramp | 0 us | 0 us | 0 us | <= 100 us | biasup, schematic |
-| noise at DO, f0/10 to the limiter's bandwidth | 6.8 mV rms | 8.7 mV rms | 10.7 mV rms | | noise, extracted (.noise) |
-| period jitter at 1.0 um, estimate | 242 ns | 323 ns | 428 ns | stretch <= 50 ns | noise, extracted (.noise) |
+| noise at DO, f0/10 to the limiter's bandwidth | 6.9 mV rms | 8.7 mV rms | 10.7 mV rms | | noise, extracted (.noise) |
+| period jitter at 1.0 um, estimate | 246 ns | 324 ns | 430 ns | stretch <= 50 ns | noise, extracted (.noise) |
 | extra CLK edges under DO's noise, 17 cycles | 0 | 0 | 0 | 0 (project) | chatter, extracted |
-| model's x_ss against the transistors' | -1.15 % | +0.23 % | +1.03 % | within +-10 % | model, model |
-| model's start from 1 pm to 90 % of its swing | 41.9 ms | 46.0 ms | 52.0 ms | stretch <= 100 ms | model, model |
+| model's x_ss against the transistors' | -1.32 % | +0.24 % | +2.29 % | within +-10 % | model, model |
+| model's start from 1 pm to 90 % of its swing | 41.9 ms | 45.6 ms | 52.0 ms | stretch <= 100 ms | model, model |
 
 The frequency error is taken against a twin of the bench resonator in the same run, so the
 simulator's warp cancels. Power is at tt only, as the specification sets it. The mismatch rows
-use fixed seeds. The ripple row is missed at tt, ff_cold and ff_hot. Noise and jitter are
-estimates from .noise at the opened loop's operating point.
+use fixed seeds. Noise and jitter are estimates from .noise at the opened loop's operating point.
 
 The self-test counter, from the same run:
 
