@@ -358,11 +358,11 @@ unless the row says schematic.
      - high
      - the level comparator on its own bias branch from VDD, a second stage on IB and inverters
        to LOK; the rise detector's divider biases only the rise comparator
-     - review bench vrel (schematic, scratch runs of the final vt_por): no LOK edge on the
-       plateaus at 1.2, 1.3 and 1.4 V and from above, RST held, at tt and ff_hot; the earlier
-       revision at five corners and 20 samples at tt; ss_cold, ss_hot, ff_cold and 30 samples of
-       the final circuit not run
-     - closed at tt and ff_hot; the other corners not rerun on the final circuit
+     - review bench vrel (schematic, scratch run of commit 9aec76d at the five corners): LOK
+       low from 0.1 V until V_REL (its highest reading 33 to 38 mV under VDD/2), no LOK edge on
+       the plateaus at 1.2, 1.3 and 1.4 V, RST held on every plateau and on the one from above;
+       V_REL 1.483 to 1.504 V, re-fire level 1.394 to 1.408 V, h 80 to 105 mV
+     - closed at the five corners
    * - R5-3
      - Operating points fall back to ngspice's transient one, and benches report a chip in reset
      - high
@@ -413,8 +413,9 @@ unless the row says schematic.
      - "LOK below V_REL, rising and falling" contradicts the brown-out hysteresis
      - medium
      - LOK reads below under V_REL until the first release and under V_REL - h after it
-     - vrel prints V_REL, the re-fire level and h (h 93 and 99 mV at tt and ff_hot, scratch)
-     - closed at tt and ff_hot
+     - vrel prints V_REL, the re-fire level and h (h 80 to 105 mV at the five corners, scratch
+       run of commit 9aec76d)
+     - closed
    * - R5-10
      - "No fallback note in the CI log" is not enough
      - medium

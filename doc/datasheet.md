@@ -124,12 +124,11 @@ that rises slower than about 25 ms to 1.98 V is released about 1.2 ms after it p
 
 | quantity | min | typical | max | bench, netlist |
 |---|---|---|---|---|
-| release level V_REL, ramp of 40 V/s | 1.493 V (ff_hot) | 1.497 V | | vrel, schematic (review bench, tt and ff_hot) |
-| V_REL on a 10 ms ramp | 1.500 V (ff_hot) | 1.506 V | | vrel, schematic (review bench, tt and ff_hot) |
+| release level V_REL, ramp of 40 V/s | 1.483 V (ff_cold) | 1.497 V | 1.504 V (ss_hot) | vrel, schematic (review bench, five corners) |
 | V_REL, 20 seeds at tt, ramp of 40 V/s | 1.472 V | sigma 9.9 mV | 1.511 V | vrel, schematic (review bench, the revision before the last) |
-| re-fire level | 1.394 V (ff_hot) | 1.404 V | | vrel, schematic (review bench) |
-| hysteresis h | | 93 mV | 99 mV (ff_hot) | vrel, schematic (review bench) |
-| vt_por's current | | 0.72 uA | 0.98 uA (ff_hot) | vrel, schematic (review bench) |
+| re-fire level | 1.394 V (ff_hot) | 1.404 V | 1.408 V (ss_cold) | vrel, schematic (review bench, five corners) |
+| hysteresis h | 80 mV (ff_cold) | 93 mV | 105 mV (ss_hot) | vrel, schematic (review bench, five corners) |
+| vt_por's current | | 0.72 uA | 0.98 uA (ff_hot) | vrel, schematic (review bench, tt and ff_hot) |
 
 On a supply that stalls under V_REL (plateaus of 5 ms at 1.2, 1.3 and 1.4 V, and one 20 mV under
 the re-fire level approached from above), LOK does not move and RST holds; from VDD = 0.1 V up
