@@ -513,9 +513,10 @@ with vt_ca extracted, on the circuits of this stage before the sign-off run that
   1.3 V/ms ramp and LOK pulsed at 0.57 to 0.68 V; at ss_hot under 0.6 V the comparator could not
   follow a ramp until its second stage was fed from IB; load source resistors of 7 MOhm spread
   V_REL by 18 mV sigma at tt (22 MOhm: 9.9 mV over 20 samples); a 22 MOhm source resistor in the
-  second stage left O1B mid-rail at ff_hot and drew 1.5 uA. vrel on the final circuit at tt and
-  ff_hot: V_REL 1.497 and 1.493 V at 40 V/s, re-fire 1.404 and 1.394 V, h 93 and 99 mV, no LOK edge
-  on any plateau, RST held; 1.506 and 1.500 V on the 10 ms ramp.
+  second stage left O1B mid-rail at ff_hot and drew 1.5 uA. vrel on the final circuit at the five
+  corners (scratch run of commit 9aec76d): V_REL 1.483 to 1.504 V at 40 V/s, re-fire 1.394 to
+  1.408 V, h 80 to 105 mV, no LOK edge on any plateau, RST held; on the chip, poweron_slow reads
+  1.492 to 1.515 V (sign-off run).
 - **Operating points fell back to ngspice's transient one** (R5-3). With the transient fallback
   switched off, a sample whose operating point Newton's method cannot find is an error and prints
   no figure; the released-state check catches a chip in reset or a latched stage. The loopgain
