@@ -125,7 +125,7 @@ that rises slower than about 25 ms to 1.98 V is released about 1.2 ms after it p
 | quantity | min | typical | max | bench, netlist |
 |---|---|---|---|---|
 | release level V_REL, ramp of 40 V/s | 1.483 V (ff_cold) | 1.497 V | 1.504 V (ss_hot) | vrel, schematic (review bench, five corners) |
-| V_REL, 20 seeds at tt, ramp of 40 V/s | 1.472 V | sigma 9.9 mV | 1.511 V | vrel, schematic (review bench, the revision before the last) |
+| V_REL, seeds at tt, ramp of 40 V/s | 1.475 V | sigma 9.0 mV | 1.514 V | vrel, schematic (review bench, 28 of 30 seeds of the final circuit) |
 | re-fire level | 1.394 V (ff_hot) | 1.404 V | 1.408 V (ss_cold) | vrel, schematic (review bench, five corners) |
 | hysteresis h | 80 mV (ff_cold) | 93 mV | 105 mV (ss_hot) | vrel, schematic (review bench, five corners) |
 | vt_por's current | | 0.72 uA | 0.98 uA (ff_hot) | vrel, schematic (review bench, tt and ff_hot) |
