@@ -1,8 +1,6 @@
 * Viotick released-state guesses
-* First guesses for an operating point of the running chip: VCM's slow filter node, and the reset
-* released, with vt_por's latch and the limiter's output-stage releases in their released states.
-* Without them the operating point can fall back to ngspice's transient one, whose ramp starts the
-* power-on reset and leaves the chip in reset for the analysis that follows.
+
+* guess the running chip
 .nodeset v(xdut.vcm)={0.47*vdd} v(xdut.rst)=0 v(xdut.rstb)={0.957*vdd}
 .nodeset v(xdut.xpor.lok)={vdd} v(xdut.xpor.set)={vdd} v(xdut.xpor.rsti)=0
 .nodeset v(xdut.xpor.o1b)={vdd} v(xdut.xpor.lb)=0 v(xdut.xpor.u1)={vdd}
@@ -11,8 +9,9 @@
 .nodeset v(xdut.xlim.rdb)=0 v(xdut.xlim.rstl)=0
 .nodeset v(xdut.xlim.i5)={0.51*vdd} v(xdut.xlim.vmf)={0.51*vdd}
 
-* Newton can also land on a chip held in reset or on a latched limiter stage, with no note: the
-* bench runs its analysis only where this check finds the released state (released = 1)
+* check the released state
+* Newton's method can land on a chip held in reset or on a latched stage with no note, so the
+* bench runs its analysis only where released = 1
 .control
 * solve the operating point by Newton's method, with gmin and source stepping, and never by
 * ngspice's transient fallback, whose ramp starts the reset: a point not found is an error
