@@ -3,11 +3,12 @@ Viotick design review
 
 This table holds every finding of Viotick's design reviews: the review of the plan (DR1 to
 DR11), the second review of the plan (R2-1 and R2-2), the review of the first circuit (R3-1
-to R3-15), what the third stage's own runs found (N1 and N2), and the review of the first release
-candidate with its plan change (R4-1 to R4-10), and the review of the release's first landing
-(R5-1 to R5-11). For each you find the failing case, its severity, the fix or the reason for none, the
-test or run that shows it closed with its result, and its state. The sign-off run is
-``signoff run signoff/viotick.toml`` (the README names its date and commit). The review run is
+to R3-15), what the third stage's own runs found (N1 and N2), the review of the first release
+candidate with its plan change (R4-1 to R4-10), the review of the release's first landing
+(R5-1 to R5-11), and a gap in the documents (N3). For each you find the failing case, its
+severity, the fix or the reason for none, the test or run that shows it closed with its result,
+and its state. The sign-off run is ``signoff run signoff/viotick.toml`` (the README names its
+date and commit). The review run is
 ``make review``, each step recorded in runs/review-STEP.md (runs/review-results.md holds the first
 circuit's review run). The dead-core run is ``make deadcore``,
 recorded in runs/deadcore-results.md, and the crossings run is ``make crossings``, recorded in
@@ -323,8 +324,8 @@ unless the row says schematic.
      - high
      - V_REL from a PNP's Vbe against the PNPs' own delta-Vbe (design notes: the beta
        multiplier's current spread too far under mismatch)
-     - review run vrel (runs/review-vrel.md): 1.488 to 1.509 V at five corners, 1.4925 to
-       1.5157 V over 30 seeds at tt (runs/review-vrel_mc.md), schematic; power_on_level in CI
+     - review run vrel (runs/review-vrel.md): 1.483 to 1.504 V at five corners, 1.475 to
+       1.514 V over 30 seeds at tt (runs/review-vrel_mc.md), schematic; power_on_level in CI
      - closed
    * - R4-8
      - A release inside the window still leaves the rest of the ramp
@@ -432,3 +433,10 @@ unless the row says schematic.
      - the power-on runs at a 500 ns step, ending at 10 nm
      - the clean-clone CI run's time and the power-on runs' CPU time (README)
      - see the README's time table
+   * - N3
+     - The datasheet bounded the TEST tone only from above; the README's power-on release times
+       named no corner
+     - low
+     - a tone of 0.1 to 0.3 V; each release range with its corners
+     - reading; review run vrel
+     - closed

@@ -67,18 +67,20 @@ departs from the plan.
 
 **Power-on.** vt_por holds RST high until VDD has passed its release level V_REL and has
 stopped rising. V_REL is a bandgap level divided from VDD, a PNP's Vbe against the PNPs' own
-delta-Vbe: 1.488 to 1.509 V at the five corners and 1.4925 to 1.5157 V over 30 seeds at tt
-(review run vrel, schematic). A second divider, filtered by about 0.34 ms, tells whether VDD still
-rises. After a 10 us ramp the reset releases 1.1 to 1.5 ms after the ramp, and after a 10 ms ramp
-0.17 to 1.0 ms after the ramp's end, with VDD at its final value. RST fires again when VDD falls
-below 1.400 to 1.422 V (81 to 104 mV of hysteresis), so a brown-out to 1.0 V for 50 us resets the
-part, while 100 mV of ripple at 1.62 V does not. While RST is high the charge amplifier's INN is
-tied to CAO, every AC-coupled node of the differentiator and of the limiter's gain stages is tied
-to its pseudo-resistor's far end, and the limiter's output inverter rests on its own trip point
-(input tied to output). The output stage is released some 35 to 100 us after the chain and its
-input on a slow ramp, so that it starts from its trip point whatever the chain's release left on
-O5. vt_por draws 0.49 to 0.86 uA. From an unpowered chip the oscillation grows within about
-2.5 ms of the ramp's end (Results).
+delta-Vbe: 1.483 to 1.504 V at the five corners and 1.475 to 1.514 V over 30 seeds at tt. A
+second divider, filtered by about 0.34 ms, tells whether VDD still rises. After a 10 us ramp the
+reset releases 1.2 to 1.5 ms after the ramp at tt (30 seeds), and 1.12 ms (ff_cold) to 1.72 ms
+(ss_cold) after it over the five corners. After a 10 ms ramp it releases 0.17 ms (ff_cold) to
+1.13 ms (ss_cold) after the ramp's end over the five corners, with VDD at its final value. RST
+fires again when VDD falls below 1.394 to 1.408 V (80 to 105 mV of hysteresis), so a brown-out to
+1.0 V for 50 us resets the part, while 100 mV of ripple at 1.62 V does not. vt_por draws 0.50 to
+0.98 uA. These figures come from the review runs vrel and vrel_mc of commit 7145f23 (vt_rail,
+vt_bias and vt_por as schematics). While RST is high the charge amplifier's INN is tied to CAO,
+every AC-coupled node of the differentiator and of the limiter's gain stages is tied to its
+pseudo-resistor's far end, and the limiter's output inverter rests on its own trip point (input
+tied to output). The output stage is released some 35 to 100 us after the chain and its input on
+a slow ramp, so that it starts from its trip point whatever the chain's release left on O5. From
+an unpowered chip the oscillation grows within about 2.5 ms of the ramp's end (Results).
 
 ## Results
 

@@ -22,8 +22,8 @@ the signal, the divider vt_degain scales it to 0.41 of VDD, and the follower vt_
 The swing follows from ACT's square and the resonator's Q, not from the chain's gain. The
 charge amplifier, the differentiator, the bias and the limiter's gain stages run from VA, an RC
 filtered copy of VDD (vt_rail). vt_por holds the part in reset until VDD has passed its release
-level, 1.49 to 1.52 V over the corners and 30 seeds (review run vrel, schematic), and has stopped
-rising; it fires again below 1.40 to 1.42 V, so a brown-out resets the part (see Power-on).
+level, 1.48 to 1.51 V over the corners and 30 seeds (review run vrel, schematic), and has stopped
+rising; it fires again below 1.38 to 1.42 V, so a brown-out resets the part (see Power-on).
 
 CLK leaves the loop through a glitch filter: an RC of about 1 us into a Schmitt trigger. The
 limiter can toggle more than once at a crossing under its own input noise, and the filter passes
@@ -65,7 +65,7 @@ The self-test counter, rtl/vt_selftest.sv, is clocked by CLK:
 | rotor bias | | 5 V (from your board) | |
 | sense and actuation electrodes | | 0.3 pF each | |
 | TONE with TEST low | VSS | any level | VDD |
-| TONE with TEST high | VCM - 0.3 V | VCM, the tone's centre | VCM + 0.3 V |
+| TONE's amplitude at f0 with TEST high, centred on VCM | 0.1 V | | 0.3 V |
 
 ## Electrical characteristics
 
@@ -125,7 +125,7 @@ that rises slower than about 25 ms to 1.98 V is released about 1.2 ms after it p
 | quantity | min | typical | max | bench, netlist |
 |---|---|---|---|---|
 | release level V_REL, ramp of 40 V/s | 1.483 V (ff_cold) | 1.497 V | 1.504 V (ss_hot) | vrel, schematic (review bench, five corners) |
-| V_REL, seeds at tt, ramp of 40 V/s | 1.475 V | sigma 9.0 mV | 1.514 V | vrel, schematic (review bench, 28 of 30 seeds of the final circuit) |
+| V_REL, seeds at tt, ramp of 40 V/s | 1.475 V | sigma 9.2 mV | 1.514 V | vrel, schematic (review bench, 30 seeds) |
 | re-fire level | 1.394 V (ff_hot) | 1.404 V | 1.408 V (ss_cold) | vrel, schematic (review bench, five corners) |
 | hysteresis h | 80 mV (ff_cold) | 93 mV | 105 mV (ss_hot) | vrel, schematic (review bench, five corners) |
 | vt_por's current | | 0.72 uA | 0.98 uA (ff_hot) | vrel, schematic (review bench, tt and ff_hot) |
@@ -146,8 +146,9 @@ cycles.
 While TEST is low you may leave TONE at any level from VSS to VDD, or tie it to either rail: the
 switch that joins TONE to CT is then off, and no low-threshold device sits in that path. The tone
 bench holds VCM within 2 mV of its rest with TONE tied to VSS and to VDD at the fast, hot corner.
-With TEST high, centre the tone on VCM and keep it within about 0.3 V of it, so CAO stays in its
-linear window.
+With TEST high, apply a tone of 0.1 to 0.3 V amplitude at f0, centred on VCM. The resonator
+stays connected and ACT keeps driving it, and its motional current reaches VCM through the switch
+that parks SENSE, so a much smaller tone can read the gain outside 0.92 to 1.08.
 
 ## Checking the frequency with the counter
 
