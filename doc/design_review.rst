@@ -438,5 +438,5 @@ unless the row says schematic.
        named no corner
      - low
      - a tone of 0.1 to 0.3 V; each release range with its corners
-     - reading; review run vrel
+     - reading; review runs vrel and vrel_mc (commit 7145f23, schematic)
      - closed

@@ -72,9 +72,9 @@ second divider, filtered by about 0.34 ms, tells whether VDD still rises. After 
 reset releases 1.2 to 1.5 ms after the ramp at tt (30 seeds), and 1.12 ms (ff_cold) to 1.72 ms
 (ss_cold) after it over the five corners. After a 10 ms ramp it releases 0.17 ms (ff_cold) to
 1.13 ms (ss_cold) after the ramp's end over the five corners, with VDD at its final value. RST
-fires again when VDD falls below 1.394 to 1.408 V (80 to 105 mV of hysteresis), so a brown-out to
-1.0 V for 50 us resets the part, while 100 mV of ripple at 1.62 V does not. vt_por draws 0.50 to
-0.98 uA. These figures come from the review runs vrel and vrel_mc of commit 7145f23 (vt_rail,
+fires again when VDD falls below 1.394 to 1.408 V at the five corners (80 to 105 mV of
+hysteresis), so a brown-out to 1.0 V for 50 us resets the part, while 100 mV of ripple at 1.62 V
+does not. vt_por draws 0.50 to 0.98 uA. These figures come from the review runs vrel and vrel_mc of commit 7145f23 (vt_rail,
 vt_bias and vt_por as schematics). While RST is high the charge amplifier's INN is tied to CAO,
 every AC-coupled node of the differentiator and of the limiter's gain stages is tied to its
 pseudo-resistor's far end, and the limiter's output inverter rests on its own trip point (input

@@ -22,8 +22,9 @@ the signal, the divider vt_degain scales it to 0.41 of VDD, and the follower vt_
 The swing follows from ACT's square and the resonator's Q, not from the chain's gain. The
 charge amplifier, the differentiator, the bias and the limiter's gain stages run from VA, an RC
 filtered copy of VDD (vt_rail). vt_por holds the part in reset until VDD has passed its release
-level, 1.48 to 1.51 V over the corners and 30 seeds (review run vrel, schematic), and has stopped
-rising; it fires again below 1.38 to 1.42 V, so a brown-out resets the part (see Power-on).
+level, 1.47 to 1.51 V over the corners and 30 seeds at tt (review runs vrel and vrel_mc,
+schematic), and has stopped rising; it fires again below 1.38 to 1.42 V, so a brown-out resets
+the part (see Power-on).
 
 CLK leaves the loop through a glitch filter: an RC of about 1 us into a Schmitt trigger. The
 limiter can toggle more than once at a crossing under its own input noise, and the filter passes
